@@ -1,0 +1,227 @@
+Design review
+=============
+
+The table below is the design review of the plan (hinge-cells architecture).
+It was made before any design work by reviewers who had only the requirements
+and the plan, and every fault in it was shown on a concrete case worked
+through the plan at its worst corner. The plan was changed for each fault.
+None of the parts concerned is built yet, because the project is still at its
+first issue (the SKY130 unit MOS, MIM unit and guard rings). Each row
+therefore names the test or run that will cover the fault, and none of them
+has been run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 32 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - In the first plan X fell to charge CH through Md in the write phase,
+       but in the read phase X drove an inverting common-source stage whose
+       output went back to N, so the read loop had positive feedback. On
+       SKY130, with CH at 0.9 V and ``out`` starting from 0.95 V, ``out`` runs
+       away and settles near 1.7 V, which is 67 % of the range.
+     - Blocks the block.
+     - X now rises while ``in`` is above V(CH). In the write phase it drives
+       current into the NMOS diode Mdn, and the two mirrors (Mn into Md, Md
+       into M1) pass that current into CH, which leaves a single integrator
+       in the loop. In the read phase the two-stage op-amp is non-inverting
+       from CH to ``out``.
+     - DC sign test on the schematic in both phases with 10 mV steps, ahead
+       of layout. Not run yet.
+   * - 2
+     - The write path was too weak for the write current. M1's path was
+       0.42/2 on SKY130 and a stack of 0.15/4 on SG13G2. At ss -40 C these
+       carry 1.7 uA (with a gate floor of 0.3 V) and 0.77 uA, while 4.4 uA
+       and 5.9 uA to 12 uA are needed, so a full-scale SG13G2 pulse is held
+       several hundred mV low.
+     - Blocks the block.
+     - M1, S1 and Md are sized to carry the peak current at ss -40 C with
+       VDD minus vin_hi across M1 and S1 and the gate of Md at least 0.3 V
+       above vss. Leakage is kept low by stacks whose middle node follows
+       ``out``, and never by narrow devices.
+     - Sizing test against one ngspice operating point at ss -40 C, and the
+       ``peak`` bench at full amplitude. Not run yet.
+   * - 3
+     - A bleed current was drawn from Md in the write phase only. M1 then
+       turns off only once the first stage supplies the bleed, so CH stops
+       I_b/gm1 above the peak (8 mV to 12 mV on SKY130). Because gm1 doubles
+       where the two input pairs overlap, about 3 mV of INL remains, and the
+       read phase does not remove it.
+     - Misses peak error and INL.
+     - The write path carries no standing current. The mirror poles are
+       sized at the largest M1 current, and the turn-off overshoot from a
+       behavioural loop model (+1 mV to +1.7 mV on SKY130, +0.5 mV to
+       +0.8 mV on SG13G2) has its own budget line.
+     - ``peak`` bench INL at all five corners. Not run yet.
+   * - 4
+     - The CH/10 fault could not fail the droop row. With the droop taken
+       inside the read window no switching edge falls in it, and the leakage
+       on a tenth of CH moves it by 0.24 mV on SKY130 and 0.18 mV on SG13G2,
+       far below 2 mV. A fault that is never caught stops every release.
+     - Blocks the release.
+     - The droop runs from just before wr falls to 20 us later at the ``ch``
+       label, so it contains the read-entry step (about 1 mV, and ten times
+       that with CH/10). The droop has its own short ``hold`` bench. Case 2 of
+       the second review below changes how this figure is printed.
+     - ``ch_tenth_droop`` fault, first on the schematic with the patch
+       applied. Not run yet.
+   * - 5
+     - The SKY130 leakage figures came from ngspice's gmin. A 1/1
+       nfet_01v8 at 1.5 V passes 1.54 pA with the default gmin and 0.04 pA
+       with gmin at 1e-18, so the droop-rate stretch row (250 mV/s) would
+       show more than 1 V/s that the devices do not produce.
+     - Degrades margin.
+     - Every configuration sets gmin to 1e-15 in its [spice] options, and
+       the table of device figures was measured again at that value.
+     - Droop-rate cross-check (leakage operating point divided by CH) at
+       gmin 1e-15. Not run yet.
+   * - 6
+     - A slow reset went unseen. With the narrow SG13G2 reset stack and
+       4 pF at ss -40 C, CH falls from 1.0 V only to 0.239 V in 2 us. A 2 %
+       pulse after a full-scale one then reads 23 mV high (2.9 % of the
+       range), but a bench with rising amplitudes overwrites the remainder
+       every time.
+     - Misses peak error.
+     - The ``peak`` bench steps its amplitudes downwards. The sizing code
+       limits the reset on-resistance to t_rst / (9.5 CH) at ss -40 C.
+     - ``peak`` bench with falling amplitudes, and the reset-resistance
+       sizing test. Not run yet.
+   * - 7
+     - The layout check could not form mirror or capacitor groups. Keyed by
+       the gate net, a 1:4 mirror has a single member and a capacitor array
+       has no gate, so a clean cell fails or its groups are dropped without
+       a check.
+     - Blocks the layout check.
+     - Each member is keyed by the terminal that sets it apart (the gate
+       for a pair, the drain for a mirror, the top plate for a capacitor
+       group). MIM units are found from the capacitor layer, and centroids
+       are weighted by unit area.
+     - Layout-check tests on a pair, a 1:4 mirror and a 1:2:4 array, each
+       clean and with one unit moved. Not run yet.
+   * - 8
+     - The oscillator was centred on 10 MHz without its delay and
+       parasitics. A 2 C Vth / I of 100 ns, plus 2 t_d of 4 ns and 5 fF of
+       node capacitance, gives 106.5 ns (9.39 MHz), below the 9.5 MHz row.
+       The SKY130 MIM perimeter adds another 7.6 fF.
+     - Misses frequency at tt.
+     - Each half period is sized as 50 ns minus t_d, with the node and
+       perimeter capacitance counted (about 192 fF on the node, 90 um2 of
+       MIM on SKY130 and 120 um2 on SG13G2).
+     - Hand period against one extracted ``osc`` run at tt. Not run yet.
+   * - 9
+     - CI could not finish within 60 minutes on two cores. The plan's own
+       table came to 124 CPU minutes, signoff made about 200 runs for each
+       kit (160 of them Monte Carlo), and every SKY130 run spends 9 s
+       loading models.
+     - Blocks CI.
+     - Runs are counted for each configuration against a budget of 100 CPU
+       minutes. The hold has its own short bench, Monte Carlo and
+       oscillator transients last a few microseconds, the primitives'
+       stretch Monte Carlo uses 20 samples, and CI runs two configurations
+       at a time.
+     - CI time and slowest bench, reported at every landing. Not run yet.
+   * - 10
+     - The CH equation did not agree with the current budget. Leakage over
+       0.5 mV gives 8 pF on SG13G2, which needs 56 uA in the first stage and
+       70 uA in all. The right-half-plane zero of the read stage also needs
+       gm2 near 3 gm1, which the 10 uA in the budget did not provide.
+     - Misses supply current.
+     - The droop is split once, into 1 mV of leakage and 1 mV of read-entry
+       step. CH is 1 pF on SKY130 and 2 pF on SG13G2, with leakage kept down
+       by the stacks. A triode NMOS in series with the Miller capacitor
+       nulls the zero. The currents total 18 uA on SKY130 and 28 uA on
+       SG13G2.
+     - ``hold`` bench supply current at all five corners, and a phase-margin
+       run of the read buffer. Not run yet.
+   * - 11
+     - Two smaller points. The area of CH was counted without its dummy
+       ring, and the write-loop crossover was not required at 85 C, where
+       the weak-inversion gm1 is lowest.
+     - Minor.
+     - CH with its dummy ring is budgeted at about 1300 um2 on SKY130 and
+       2400 um2 on SG13G2. The crossover must reach 12 MHz at every corner,
+       85 C included.
+     - Area row of the ``peakdet`` configurations, and the crossover sizing
+       test at 85 C. Not run yet.
+
+Second review of the plan
+-------------------------
+
+The three cases below were found later by reading the plan and the
+specification, with nothing simulated at the time. The fix of each is a rule
+written into the description of the part concerned. The premise of case 1
+was afterwards measured with single-device operating points
+(runs/2026-12-20-review-cases), and the figures in its row come from that
+run. Case 2 rests on arithmetic alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 27 9 17
+
+   * - No.
+     - Case
+     - Severity
+     - Fix adopted
+     - Status
+     - Covered by
+   * - 1
+     - On SG13G2 at ff 85 C, M1 keeps charging CH when the write path
+       should be off. In the write phase with ``in`` below V(CH), X pulls the
+       gate of Mn to about 0 V, where a 1/1 sg13_lv_nmos still passes
+       10.6 nA at 1.0 V on its drain. Md carries that current and M1
+       multiplies it by K = 4, so 42 nA charges the 2 pF of CH at 21 mV/us.
+       A narrow device helps little, because 0.15/1 still passes 5.7 nA
+       (11 mV/us). After an armed wait of 10 us CH stands 110 mV to 210 mV
+       above the baseline, so a 16 mV pulse reads 98 mV to 196 mV high
+       against the 8 mV limit, and a captured peak keeps rising until wr falls. The
+       leakage budget covers the read phase only and the plan gives no
+       length for the write phase, so a ``peak`` bench with short write
+       phases passes.
+     - Misses peak error.
+     - The sources of Mdn and Mn are held about 0.2 V above vss, so a low X
+       turns Mn off. A 1/1 Mn then passes 31 pA at ff 85 C, 346 times
+       less, and the remaining 0.6 mV over a 10 us wait gets a write-phase
+       leakage line in the error budget. The description states the longest
+       wait before the peak and the longest after it, and the ``peak`` bench
+       uses both.
+     - Not built yet.
+     - ``peak`` bench at ff 85 C with the longest stated waits before and
+       after the peak. Not run yet. The premise is measured in
+       runs/2026-12-20-review-cases.
+   * - 2
+     - The droop figure lets the read-entry step cancel the leakage. On
+       SG13G2 at ff 85 C with a full-scale value held, M1's gate rises to
+       VDD when wr falls and the PMOS S1 turns off, and both lift V(CH) by
+       the budgeted 1.0 mV. A leak of 280 pA to vss then lowers the 2 pF by
+       2.8 mV in 20 us. The end points differ by 1.8 mV, so the 2 mV row
+       passes although the held value fell by 2.8 mV. The row has no lower
+       bound either. If the droop is printed as a fall, the 10 mV upward
+       step of the CH/10 fault prints as -10 mV and passes, and with 100 pA
+       of leakage the same fault ends where it started under either sign.
+     - Misses droop.
+     - The ``hold`` bench prints the larger of two absolute changes of V(CH)
+       over 20 us. The first starts just before wr falls, and the second
+       starts once the read-entry step has settled.
+     - Not built yet.
+     - ``hold`` bench at all five corners, and the ``ch_tenth_droop`` fault on
+       the schematic. Not run yet.
+   * - 3
+     - The layout check misses absent dummies above and below a capacitor
+       array. When the whole top row of dummies of the 1:2:4 array is
+       removed from the layout and from the description, every row still
+       ends in a dummy on both sides, the centroids coincide and the ring is
+       closed. The rule that a row must not lack a dummy at either end
+       therefore passes, and DRC, LVS and RC extraction cannot show the
+       etch mismatch.
+     - Misses a layout fault.
+     - For capacitor groups the check requires a dummy unit at every grid
+       position around the matched units, on all four sides, taken from the
+       drawn shapes.
+     - Not built yet.
+     - Layout-check test case of the 1:2:4 array with its top dummy row
+       removed. Not run yet.

@@ -1,0 +1,25 @@
+import argparse
+from pathlib import Path
+
+from hinge_cells import kits, layout, netlist
+from hinge_cells.blocks import testcells
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m hinge_cells.build")
+    parser.add_argument("--kit", required=True)
+    parser.add_argument("--out", default="build")
+    args = parser.parse_args(argv)
+    kit = kits.get(args.kit)
+    spice = Path(args.out) / kit.name / "spice"
+    gds = Path(args.out) / kit.name / "gds"
+    spice.mkdir(parents=True, exist_ok=True)
+    gds.mkdir(parents=True, exist_ok=True)
+    for circuit in testcells.all_cells() + testcells.size_cells():
+        netlist.write(circuit, kit, spice / f"{circuit.name}.spice")
+        layout.write(circuit, kit, gds / f"{circuit.name}.gds")
+        print(f"{kit.name} {circuit.name}")
+
+
+if __name__ == "__main__":
+    main()

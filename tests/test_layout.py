@@ -1,0 +1,121 @@
+import klayout.db as db
+import pytest
+
+from hinge_cells import kits, layout
+from hinge_cells.blocks import testcells
+from hinge_cells.circuit import Circuit, Device, Row
+from hinge_cells.devices import mim, mos
+from hinge_cells.draw import DrawError
+
+KIT = kits.get("sky130")
+
+
+def region(built, name):
+    top = built.top_cell()
+    return db.Region(top.begin_shapes_rec(built.layer(*KIT.layer(name)))).merged()
+
+
+@pytest.fixture(scope="module")
+def cells():
+    return {circuit.name: (circuit, layout.build(circuit, KIT)) for circuit in testcells.all_cells()}
+
+
+@pytest.mark.parametrize("name", ["nmos_ring", "pmos_ring", "mim_unit"])
+def test_ports_labelled_on_metal(cells, name):
+    circuit, built = cells[name]
+    top = built.top_cell()
+    found = {}
+    for metal, (layer, datatype) in KIT.labels.items():
+        for shape in top.shapes(built.layer(layer, datatype)).each():
+            if shape.is_text():
+                found[shape.text.string] = (metal, shape.text.trans.disp)
+    assert sorted(found) == sorted(circuit.ports)
+    for text, (metal, point) in found.items():
+        assert region(built, metal).interacting(db.Region(db.Box(point, point).enlarged(1))).count() == 1, text
+
+
+@pytest.mark.parametrize("name", ["nmos_ring", "pmos_ring", "mim_unit"])
+def test_on_grid(cells, name):
+    _, built = cells[name]
+    for index in built.layer_indexes():
+        flat = db.Region(built.top_cell().begin_shapes_rec(index))
+        for polygon in flat.each():
+            for point in polygon.each_point_hull():
+                assert point.x % KIT.grid_nm == 0 and point.y % KIT.grid_nm == 0
+
+
+@pytest.mark.parametrize("name", ["nmos_ring", "pmos_ring"])
+def test_gates(cells, name):
+    circuit, built = cells[name]
+    device = circuit.devices[0]
+    gates = (region(built, "poly") & region(built, "diff")).merged()
+    assert gates.count() == device.fingers
+    for gate in gates.each():
+        box = gate.bbox()
+        assert (box.width(), box.height()) == (round(device.l * 1000), round(device.w * 1000))
+
+
+@pytest.mark.parametrize("name", ["nmos_ring", "pmos_ring"])
+def test_ring_is_closed_around_the_device(cells, name):
+    _, built = cells[name]
+    tap = region(built, "tap")
+    assert tap.count() == 1
+    ring = next(tap.each())
+    assert ring.holes() == 1
+    hole = db.Region(db.Polygon(list(ring.each_point_hole(0))))
+    assert (region(built, "diff") - hole).is_empty()
+    assert (region(built, "poly") - hole).is_empty()
+
+
+def test_pmos_in_its_well(cells):
+    _, built = cells["pmos_ring"]
+    well = region(built, "nwell")
+    assert well.count() == 1
+    assert (region(built, "diff") - well).is_empty()
+    assert (region(built, "tap") - well).is_empty()
+    _, plain = cells["nmos_ring"]
+    assert region(plain, "nwell").is_empty()
+
+
+def test_mim_plates(cells):
+    circuit, built = cells["mim_unit"]
+    device = circuit.devices[0]
+    plate = region(built, "capm")
+    assert plate.area() == round(device.w * 1000) * round(device.l * 1000)
+    assert (plate - region(built, "met3")).is_empty()
+    assert (region(built, "via3") - plate).is_empty()
+    assert (region(built, "via3") - region(built, "met4")).is_empty()
+
+
+@pytest.mark.parametrize("w, l, fingers, error", [
+    (-1.0, 0.5, 1, DrawError),
+    (2.0, 0.5, 0, DrawError),
+    (2.0, 0.5, 2.0, DrawError),
+    (0.3, 0.5, 1, kits.KitError),
+    (2.0, 0.1, 1, kits.KitError),
+    (2.0013, 0.5, 1, kits.KitError),
+])
+def test_garbled_mos(w, l, fingers, error):
+    with pytest.raises(error):
+        mos.draw(db.Layout(), KIT, "nmos", w, l, fingers, "bad")
+
+
+def test_garbled_mim():
+    with pytest.raises(DrawError):
+        mim.draw(db.Layout(), KIT, 0.0, 10.0, "bad")
+    with pytest.raises(kits.KitError):
+        mim.draw(db.Layout(), KIT, 0.5, 10.0, "bad")
+
+
+def test_layout_refuses_small_device():
+    device = Device("M1", "nmos", {"d": "d", "g": "g", "s": "s", "b": "b"}, w=0.3, l=0.5)
+    circuit = Circuit("small", ["d", "g", "s", "b"], [device], [Row(["M1"], ring="b")])
+    with pytest.raises(kits.KitError, match="under the sky130 minimum"):
+        layout.build(circuit, KIT)
+
+
+@pytest.mark.parametrize("fingers", [1, 2, 5])
+@pytest.mark.parametrize("w, l", [(0.42, 0.15), (1.0, 1.0), (3.0, 0.25)])
+def test_mos_sizes_draw(w, l, fingers):
+    drawn = mos.draw(db.Layout(), KIT, "pmos", w, l, fingers, "unit")
+    assert set(drawn.pins) == {"d", "g", "s"}

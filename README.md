@@ -1,0 +1,44 @@
+# hinge-cells
+
+hinge-cells is a Python library of matched analog layout primitives, drawn with klayout.db from the design rules of each kit, so that one circuit description gives both the SPICE netlist and the layout on SKY130 and on IHP SG13G2. It is proved on one channel of a detector read-out, a two-phase peak detector and a 10 MHz relaxation oscillator. Each block is signed off after parasitic extraction.
+
+The netlist and the layout are written by two separate writers from the same `Circuit` description (`hinge_cells.netlist` and `hinge_cells.layout`), and LVS compares the two. Neither is ever edited by hand, and neither is committed.
+
+## Set-up
+
+| command | what it does |
+|---|---|
+| `make` | builds every netlist and layout from source into `build/<kit>/spice/` and `build/<kit>/gds/` |
+| `make check` | runs pytest, then `signoff run` on every configuration in `signoff/` (two at a time), then prints `signoff/pending` |
+
+`.ci/run` installs the pinned Python packages into `.venv` and runs both commands. It needs `make` and `patch`, which it installs from Debian when they are missing.
+
+The project needs these tools on the machine: `signoff`, Magic, Netgen, ngspice and KLayout, with the kits under `$PDK_ROOT`. `signoff` is the project's sign-off. It runs the kit's DRC and LVS, extracts parasitics, runs the benches on the extracted netlists over the corners and holds each figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on rows of `signoff/pending`, which lists every figure not yet met and every part not yet built.
+
+## Cells
+
+The library draws these devices. SKY130 geometry is drawn by the project's own code, because the kit's KLayout PCells do not load.
+
+| device | SKY130 model | drawer | pins |
+|---|---|---|---|
+| unit MOS | `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8` | `hinge_cells.devices.mos` | d g s (body through the ring) |
+| MIM unit | `sky130_fd_pr__cap_mim_m3_1` | `hinge_cells.devices.mim` | top (met4 through via3), bot (met3) |
+| guard ring | p+ tap in the substrate, n+ tap in an n-well | `hinge_cells.primitives.guardring` | the body net |
+
+A unit MOS has its fingers on one diffusion strip. The sources are strapped on metal 1 above the strip, the drains below it, and the gates are joined by a contacted poly bar below the drain strap. The finger width `w` is that of one finger, and the netlist gives the total width with `nf` set to the finger count.
+
+The signed-off test cells are `nmos_ring` and `pmos_ring` (w 2 um, l 0.5 um, 2 fingers, each in its guard ring) and `mim_unit` (10 um by 10 um), with a set of size cells at the edges of the drawers' range (`hinge_cells.blocks.testcells`). Their configuration is `signoff/hinge_sky130.toml`.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `hinge_cells/kits` | layer maps, rule values named after each kit's rule manual, model names and netlist syntax |
+| `hinge_cells/devices`, `hinge_cells/primitives` | the drawers |
+| `hinge_cells/blocks` | circuit descriptions |
+| `signoff` | sign-off configurations, the locked limits and the pending list |
+| `tests` | pytest, with project-written inputs in `tests/cases`, outside files in `tests/fixtures` and deliberate-bug patches in `tests/faults` |
+| `doc` | reference pages and the design review |
+| `runs` | records of characterisation and study runs |
+
+The locked limits files and pending list are refreshed with `make lock`, which is never run in CI.
