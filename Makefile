@@ -14,7 +14,7 @@ test: all
 signoff: all
 	$(MAKE) -k -j2 $(addprefix signoff-,$(CELLS))
 
-signoff-%:
+$(addprefix signoff-,$(CELLS)): signoff-%:
 	signoff run signoff/$*.toml
 
 check: test
