@@ -1,8 +1,8 @@
 PYTHON ?= $(firstword $(wildcard .venv/bin/python) python3)
 KITS = sky130
-CELLS = $(patsubst signoff/%.toml,%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
+CONFIGS = $(patsubst signoff/%.toml,%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
-.PHONY: all check test signoff lock $(addprefix signoff-,$(CELLS))
+.PHONY: all check test signoff lock $(addprefix signoff-,$(CONFIGS))
 
 all:
 	for kit in $(KITS); do $(PYTHON) -m hinge_cells.build --kit $$kit || exit 1; done
@@ -10,16 +10,20 @@ all:
 test: all
 	$(PYTHON) -m pytest -q
 
-# two configurations at a time; every one runs, and any failure fails the target
+# two configurations at a time, and every one runs even when another fails
 signoff: all
-	$(MAKE) -k -j2 $(addprefix signoff-,$(CELLS))
+	$(MAKE) -k -j2 $(addprefix signoff-,$(CONFIGS))
 
-$(addprefix signoff-,$(CELLS)): signoff-%:
+$(addprefix signoff-,$(CONFIGS)): signoff-%:
 	signoff run signoff/$*.toml
 
-check: test
-	status=0; $(MAKE) signoff || status=1; echo "pending rows:"; cat signoff/pending; exit $$status
+check: all
+	status=0; \
+	$(PYTHON) -m pytest -q || status=1; \
+	$(MAKE) signoff || status=1; \
+	echo "pending rows:"; cat signoff/pending; \
+	exit $$status
 
-# refresh the locked limits and pending list, by hand and never in CI
+# refresh the locked limits by hand, never in CI
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -27,7 +27,9 @@ def text(circuit, kit):
     return "\n".join(lines)
 
 
-def write(circuit, kit, path):
+def write(circuit, kit, path=None):
     body = text(circuit, kit)
-    with open(path, "w") as handle:
-        handle.write(body)
+    if path is not None:
+        with open(path, "w") as handle:
+            handle.write(body)
+    return body

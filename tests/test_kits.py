@@ -27,10 +27,14 @@ def test_unknown_role_and_layer():
         kit.layer("metal9")
 
 
-def test_every_role_names_a_rule():
-    kit = kits.get("sky130")
-    for role, name in kit.roles.items():
-        assert name in kit.rules, role
+@pytest.mark.parametrize("name", kits.KNOWN)
+def test_every_role_names_a_rule(name):
+    kit = kits.get(name)
+    for role, rule in kit.roles.items():
+        assert rule in kit.rules, role
+    for cut in kit.cuts.values():
+        for rule in (cut.size, cut.space, *cut.upper_enclosure, *sum(cut.lower_enclosure.values(), ())):
+            assert rule in kit.rules, cut.layer
 
 
 def test_minimum_sizes():

@@ -28,3 +28,11 @@ def test_width_under_the_minimum_is_refused(tmp_path):
     with pytest.raises(kits.KitError, match="under the sky130 minimum"):
         netlist.write(circuit, kits.get("sky130"), tmp_path / "small.spice")
     assert not (tmp_path / "small.spice").exists()
+
+
+def test_sg13g2_sizes_carry_the_unit():
+    kit = kits.get("sg13g2")
+    [nmos] = testcells.mos_ring("nmos").devices
+    [cap] = testcells.mim_unit().devices
+    assert netlist.device_line(nmos, kit) == "XM1 d g s b sg13_lv_nmos w=4u l=0.5u ng=2"
+    assert netlist.device_line(cap, kit) == "XC1 top bot cap_cmim w=10u l=10u"
