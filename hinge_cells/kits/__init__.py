@@ -64,6 +64,10 @@ class Kit:
         text = f"{value:.4f}".rstrip("0").rstrip(".")
         return text + self.size_unit
 
+    def on_grid(self, value):
+        nm = value * 1000
+        return abs(nm - round(nm)) < 1e-6 and round(nm) % self.grid_nm == 0
+
     def check_mos(self, kind, w, l):
         lo = self.min_sizes[kind]
         if w < lo["w"] - 1e-9:
@@ -71,7 +75,7 @@ class Kit:
         if l < lo["l"] - 1e-9:
             raise KitError(f"{kind} length {l} um is under the {self.name} minimum of {lo['l']} um")
         for value, what in ((w, "width"), (l, "length")):
-            if abs(round(value * 1000) % self.grid_nm) > 0 or abs(value * 1000 - round(value * 1000)) > 1e-6:
+            if not self.on_grid(value):
                 raise KitError(f"{kind} {what} {value} um is off the {self.grid_nm} nm grid")
 
     def check_mim(self, w, l):
@@ -79,7 +83,7 @@ class Kit:
         for value, what in ((w, "width"), (l, "length")):
             if value < lo - 1e-9:
                 raise KitError(f"MIM {what} {value} um is under the {self.name} minimum of {lo} um")
-            if abs(value * 1000 - round(value * 1000)) > 1e-6 or round(value * 1000) % self.grid_nm:
+            if not self.on_grid(value):
                 raise KitError(f"MIM {what} {value} um is off the {self.grid_nm} nm grid")
 
 
