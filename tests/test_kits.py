@@ -49,6 +49,8 @@ def test_minimum_sizes():
     kit.check_mim(1.0, 1.0)
     with pytest.raises(kits.KitError, match="under"):
         kit.check_mim(0.995, 2.0)
+    with pytest.raises(kits.KitError, match="grid"):
+        kit.check_mim(2.0, 1.002)
 
 
 def test_sizes_print_without_trailing_zeros():

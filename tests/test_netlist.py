@@ -12,8 +12,9 @@ CASES = Path(__file__).parent / "cases" / "netlists"
 @pytest.mark.parametrize("circuit", testcells.all_cells(), ids=lambda circuit: circuit.name)
 def test_against_hand_written(circuit, tmp_path):
     path = tmp_path / f"{circuit.name}.spice"
-    netlist.write(circuit, kits.get("sky130"), path)
+    body = netlist.write(circuit, kits.get("sky130"), path)
     assert path.read_text() == (CASES / f"{circuit.name}.spice").read_text()
+    assert body == path.read_text() == netlist.write(circuit, kits.get("sky130"))
 
 
 def test_multiplier_is_written():
