@@ -15,7 +15,7 @@ def main(argv=None):
     gds = Path(args.out) / kit.name / "gds"
     spice.mkdir(parents=True, exist_ok=True)
     gds.mkdir(parents=True, exist_ok=True)
-    for circuit in testcells.all_cells() + testcells.size_cells():
+    for circuit in testcells.all_cells() + testcells.size_cells() + testcells.matched_cells():
         netlist.write(circuit, kit, spice / f"{circuit.name}.spice")
         layout.write(circuit, kit, gds / f"{circuit.name}.gds")
         print(f"{kit.name} {circuit.name}")

@@ -32,12 +32,33 @@ class Device:
             raise CircuitError(f"{self.name}: a MIM unit has no fingers")
 
 
+KEYS = {"pair": "g", "mirror": "d", "caps": "top"}
+
+
 @dataclass
 class MatchGroup:
+    """Matched units drawn together. members maps the net that tells a member
+    apart (the key terminal of the kind) to its unit devices, in order; pattern
+    holds the rows of the placement, a letter a member and '-' a dummy."""
     name: str
-    members: list
-    pattern: str = ""
-    dummies: int = 0
+    kind: str
+    members: dict
+    dummies: list
+    pattern: list
+    shield: str = ""
+
+    def __post_init__(self):
+        if self.kind not in KEYS:
+            raise CircuitError(f"{self.name}: unknown match group kind {self.kind!r}")
+        if len(self.members) < 2:
+            raise CircuitError(f"{self.name}: a match group needs two members or more")
+
+    @property
+    def key(self):
+        return KEYS[self.kind]
+
+    def units(self):
+        return [unit for units in self.members.values() for unit in units] + list(self.dummies)
 
 
 @dataclass
@@ -64,25 +85,45 @@ class Circuit:
         missing = [port for port in self.ports if port not in nets]
         if missing:
             raise CircuitError(f"{self.name}: ports {' '.join(missing)} reach no device")
-        placed = [item for row in self.rows for item in row.items]
+        groups = {group.name: group for group in self.groups}
+        if len(groups) != len(self.groups) or set(groups) & set(names):
+            raise CircuitError(f"{self.name}: group names repeat or clash with device names")
+        for group in self.groups:
+            for unit in group.units():
+                self.device(unit)
+            for net, units in group.members.items():
+                for unit in units:
+                    if self.device(unit).nets[group.key] != net:
+                        raise CircuitError(f"{self.name}: unit {unit} of {group.name} is not on {group.key} net {net}")
+        placed = []
+        for row in self.rows:
+            for item in row.items:
+                placed += groups[item].units() if item in groups else [item]
         if sorted(placed) != sorted(names):
             raise CircuitError(f"{self.name}: every device must be placed in exactly one row")
         for row in self.rows:
             if row.ring and row.ring not in nets:
                 raise CircuitError(f"{self.name}: ring net {row.ring} reaches no device")
-            kinds = {self.device(item).kind for item in row.items}
+            devices = [self.device(unit) for item in row.items
+                       for unit in (groups[item].units() if item in groups else [item])]
+            kinds = {device.kind for device in devices}
             if row.ring and (len(kinds) != 1 or kinds & {"mim"}):
                 raise CircuitError(f"{self.name}: a ringed row holds MOS devices of one kind")
-            for item in row.items:
-                device = self.device(item)
+            for device in devices:
                 if device.kind != "mim" and device.nets["b"] != row.ring:
-                    raise CircuitError(f"{self.name}: the body of {item} must be its row's ring net")
+                    raise CircuitError(f"{self.name}: the body of {device.name} must be its row's ring net")
 
     def device(self, name):
         for device in self.devices:
             if device.name == name:
                 return device
         raise CircuitError(f"{self.name}: no device {name}")
+
+    def group(self, name):
+        for group in self.groups:
+            if group.name == name:
+                return group
+        return None
 
     def nets(self):
         return {net for device in self.devices for net in device.nets.values()}

@@ -9,7 +9,10 @@ from hinge_cells.circuit import Circuit, Device, Row
 CASES = Path(__file__).parent / "cases" / "netlists"
 
 
-@pytest.mark.parametrize("circuit", testcells.all_cells(), ids=lambda circuit: circuit.name)
+HAND_WRITTEN = testcells.all_cells() + [testcells.pair_cell("nmos"), testcells.mirror_cell("nmos")]
+
+
+@pytest.mark.parametrize("circuit", HAND_WRITTEN, ids=lambda circuit: circuit.name)
 def test_against_hand_written(circuit, tmp_path):
     path = tmp_path / f"{circuit.name}.spice"
     body = netlist.write(circuit, kits.get("sky130"), path)

@@ -1,4 +1,5 @@
 from hinge_cells.circuit import Circuit, Device, Row
+from hinge_cells.primitives import caparray, mirror, pair
 
 
 def mos_ring(kind):
@@ -10,6 +11,30 @@ def mos_ring(kind):
 def mim_unit():
     device = Device("C1", "mim", {"top": "top", "bot": "bot"}, w=10.0, l=10.0)
     return Circuit("mim_unit", ["top", "bot"], [device], [Row(["C1"])])
+
+
+def pair_cell(kind):
+    nets = {port: port for port in pair.PORTS}
+    devices, group = pair.describe("P", kind, 2.0, 0.5, 2, nets)
+    return Circuit(f"pair_{kind}", list(pair.PORTS), devices, [Row(["P"], ring="b")], [group])
+
+
+def mirror_cell(kind, ratios=(1, 4)):
+    nets = {f"d{index}": f"d{index}" for index in range(len(ratios))} | {"g": "g", "s": "s", "b": "b"}
+    devices, group = mirror.describe("M", kind, 2.0, 1.0, 2, list(ratios), nets)
+    name = f"mirror_{kind}_{''.join(str(ratio) for ratio in ratios)}"
+    return Circuit(name, list(nets), devices, [Row(["M"], ring="b")], [group])
+
+
+def caps_cell(name, counts):
+    nets = {f"t{index}": f"t{index}" for index in range(len(counts))} | {"bot": "bot"}
+    devices, group = caparray.describe("C", caparray.UNIT_SIDE, list(counts), nets)
+    return Circuit(name, list(nets), devices, [Row(["C"])], [group])
+
+
+def matched_cells():
+    return [pair_cell("nmos"), pair_cell("pmos"), mirror_cell("nmos"), caps_cell("caps_11", (2, 2)),
+            caps_cell("caps_124", (1, 2, 4))]
 
 
 def all_cells():

@@ -41,6 +41,7 @@ class Kit:
     well: str
     mim: dict
     poly_marker: str = ""
+    routing: tuple = ("met2", "met3")
 
     def rule(self, role):
         """Rule value in nm for a drawer role, through the rule named in the kit's manual."""
@@ -48,6 +49,12 @@ class Kit:
         if name not in self.rules:
             raise KitError(f"{self.name} has no rule for {role!r}")
         return round(self.rules[name] * 1000)
+
+    def cut_between(self, lower, upper):
+        for cut in self.cuts.values():
+            if cut.upper == upper and lower in cut.lower_enclosure:
+                return cut
+        raise KitError(f"{self.name} has no cut from {lower} to {upper}")
 
     def layer(self, name):
         if name not in self.layers:
