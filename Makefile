@@ -2,7 +2,7 @@ PYTHON ?= $(firstword $(wildcard .venv/bin/python) python3)
 KITS = sky130
 CONFIGS = $(patsubst signoff/%.toml,%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
-.PHONY: all check test signoff lock $(addprefix signoff-,$(CONFIGS))
+.PHONY: all check test signoff crosscheck lock $(addprefix signoff-,$(CONFIGS))
 
 all:
 	for kit in $(KITS); do $(PYTHON) -m hinge_cells.build --kit $$kit || exit 1; done
@@ -17,10 +17,15 @@ signoff: all
 $(addprefix signoff-,$(CONFIGS)): signoff-%:
 	signoff run signoff/$*.toml
 
+# the pair's Monte Carlo sigma against the kit's matching coefficients
+crosscheck:
+	$(PYTHON) -m hinge_cells.pelgrom build/signoff/hinge_sky130/report.json --extracted
+
 check: all
 	status=0; \
 	$(PYTHON) -m pytest -q || status=1; \
 	$(MAKE) signoff || status=1; \
+	$(MAKE) crosscheck || status=1; \
 	echo "pending rows:"; cat signoff/pending; \
 	exit $$status
 

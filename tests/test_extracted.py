@@ -57,11 +57,7 @@ def matched_nets():
                 continue
             units = [circuit.device(units[0]) for units in group.members.values()]
             for terminal in ("d", "g"):
-                case = (circuit.name, units[0].nets[terminal], units[1].nets[terminal])
-                if terminal == "g":
-                    # listed miss: the outer member's gate bars see the row's ends
-                    case = pytest.param(*case, marks=pytest.mark.xfail(strict=True, reason="misses:pair_gate_capacitance"))
-                cases.append(case)
+                cases.append((circuit.name, units[0].nets[terminal], units[1].nets[terminal]))
     return cases
 
 

@@ -19,16 +19,21 @@ def centroids(sequence):
     return {letter: sum(places) / len(places) for letter, places in found.items()}
 
 
-@pytest.mark.parametrize("units, expected", [(2, "-ABBA-"), (4, "-ABBAABBA-")])
+@pytest.mark.parametrize("units, expected", [(2, "-ABBA-"), (4, "-ABBABAAB-"), (8, "-ABBABAABABBABAAB-")])
 def test_pair_pattern(units, expected):
     assert pair.pattern(units) == expected
     found = centroids(expected[1:-1])
     assert found["A"] == found["B"]
 
 
-@pytest.mark.parametrize("units", [0, 1, 3])
-def test_pair_pattern_refuses_odd_counts(units):
-    with pytest.raises(DrawError, match="even number"):
+def test_pair_pattern_puts_each_side_at_one_end():
+    row = pair.pattern(4)
+    assert {row[1], row[-2]} == {"A", "B"}
+
+
+@pytest.mark.parametrize("units", [0, 1, 3, 6])
+def test_pair_pattern_refuses_other_counts(units):
+    with pytest.raises(DrawError, match="multiple of 4"):
         pair.pattern(units)
 
 

@@ -15,7 +15,7 @@ def mim_unit():
 
 def pair_cell(kind):
     nets = {port: port for port in pair.PORTS}
-    devices, group = pair.describe("P", kind, 2.0, 0.5, 2, nets)
+    devices, group = pair.describe("P", kind, 1.0, 0.5, 2, nets)
     return Circuit(f"pair_{kind}", list(pair.PORTS), devices, [Row(["P"], ring="b")], [group])
 
 

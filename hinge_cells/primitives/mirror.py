@@ -44,7 +44,7 @@ def describe(name, kind, w, l, fingers, ratios, nets):
                  for unit in range(ratio)]
         devices += units
         members[nets[drains[index]]] = [device.name for device in units]
-    tie = {"d": nets["s"], "g": nets["s"], "s": nets["s"], "b": nets["b"]}
+    tie = {"d": nets["s"], "g": nets["b"], "s": nets["b"], "b": nets["b"]}
     dummies = [Device(f"{name}X{index + 1}", kind, dict(tie), w, l, 1) for index in range(2)]
     devices += dummies
     group = MatchGroup(name, "mirror", members, [device.name for device in dummies], ["-" + order + "-"])

@@ -62,9 +62,18 @@ def column(canvas, geo, x):
     return stack(canvas, "diff", region, "y")
 
 
+def poly_contact_space(kit):
+    """Poly contact to diffusion, or past the diffusion's implant where the kit
+    spaces the contact from the implant."""
+    space = kit.rule("contact.poly_diff_space")
+    if "contact.poly_implant_space" in kit.roles:
+        space = max(space, kit.rule("contact.poly_implant_space") + kit.rule("implant.enclosure"))
+    return space
+
+
 def bar_centre(kit, geo, column_bottom):
     half_x, half_y = landing(kit)
-    below_diff = -kit.rule("contact.poly_diff_space") - geo.contact // 2
+    below_diff = -poly_contact_space(kit) - geo.contact // 2
     below_metal = column_bottom - kit.rule("met1.space") - half_y
     return kit.down(min(below_diff, below_metal))
 
@@ -127,7 +136,8 @@ def unit_cell(layout, kit, geo, fingers, name):
 def dummy_cell(layout, kit, geo, name):
     """One dummy finger right of a shared column at x = 0, its gate tied to the
     outer column on the first conductor. The tie is above the strip, so no
-    source-tied poly runs beside the unit gate bars below it."""
+    dummy poly runs beside the unit gate bars below it. Returns the cell and the
+    tie's pad, which the row joins to the ring."""
     cell = layout.create_cell(name)
     canvas = Canvas(layout, cell, kit)
     outer_x = geo.pitch
@@ -137,8 +147,7 @@ def dummy_cell(layout, kit, geo, name):
     first = kit.cuts[kit.metal_path[0]]
     _, poly_end = (kit.rule(rule) for rule in first.lower_enclosure["poly"])
     left = geo.inner // 2
-    # the implant edge sits between this contact and the strip
-    centre_y = kit.up(geo.width + kit.rule("contact.poly_diff_space") + kit.rule("implant.enclosure") + geo.contact // 2)
+    centre_y = kit.up(geo.width + poly_contact_space(kit) + geo.contact // 2)
     bar = gate_bar(canvas, geo, left, outer_x + geo.contact // 2 + poly_end, centre_y, geo.inner)
     canvas.rect("poly", left, -kit.rule("gate.endcap"), left + geo.length, bar.bottom)
     conductor = first.upper
@@ -146,7 +155,7 @@ def dummy_cell(layout, kit, geo, name):
                       centre_y, path=kit.metal_path[:1])[conductor]
     strip = outer[conductor]
     canvas.rect(conductor, strip.left, strip.bottom, strip.right, pad.top)
-    return cell
+    return cell, db.Box(strip.left, pad.bottom, strip.right, pad.top)
 
 
 def expand(pattern):
@@ -181,7 +190,7 @@ def draw(layout, kit, circuit, group, ring, name):
     cell = layout.create_cell(name)
     canvas = Canvas(layout, cell, kit)
     unit, columns, gate, centre_y = unit_cell(layout, kit, geo, fingers, f"{name}_unit")
-    dummy = dummy_cell(layout, kit, geo, f"{name}_dummy")
+    dummy, dummy_pad = dummy_cell(layout, kit, geo, f"{name}_dummy")
     span = fingers * geo.pitch
     active = sequence[1:-1]
     row = Row(cell)
@@ -206,16 +215,19 @@ def draw(layout, kit, circuit, group, ring, name):
     if any(queues.values()):
         raise DrawError(f"{group.name}: the pattern leaves units unplaced")
 
-    # dummies at both ends, the left one mirrored
-    for device_name, trans, outer_x in ((dummies[0], db.Trans(db.Trans.M90, 0, 0), -geo.pitch),
-                                        (dummies[1], db.Trans(len(active) * span, 0), (len(active) * span) + geo.pitch)):
+    # dummies at both ends, the left one mirrored, each with its gate and
+    # outer column on the ring, so that its drain alone joins the row
+    sources = {devices[unit].nets["s"] for units in group.members.values() for unit in units}
+    ties = []
+    for device_name, trans in ((dummies[0], db.Trans(db.Trans.M90, 0, 0)), (dummies[1], db.Trans(len(active) * span, 0))):
         device = devices[device_name]
-        if len(set(device.nets[t] for t in ("d", "g", "s"))) != 1:
-            raise DrawError(f"{group.name}: dummy {device_name} must have drain, gate and source on one net")
+        if device.nets["g"] != ring or device.nets["s"] != ring or {device.nets["d"]} != sources:
+            raise DrawError(f"{group.name}: dummy {device_name} needs its gate and source on the ring net {ring}"
+                            " and its drain on the units' source")
         instance = cell.insert(db.CellInstArray(dummy.cell_index(), trans))
         instance.set_property(MATCH_PROPERTY, f"{group.name}:dummy")
         instance.set_property(UNIT_PROPERTY, device_name)
-        _add_pin(column_pins, outer_x, device.nets["s"], columns[0]["met1"].top, group.name)
+        ties.append(dummy_pad.transformed(trans))
 
     # implant and well over the whole strip
     diff = _region(layout, cell, kit, "diff").bbox()
@@ -234,6 +246,9 @@ def draw(layout, kit, circuit, group, ring, name):
     # guard ring
     inside = cell.bbox()
     metal, outer = guardring.draw(canvas, guardring.RING_OF[kind], inside)
+    conductor = kit.cuts[kit.metal_path[0]].upper
+    for tie in ties:
+        canvas.rect(conductor, tie.left, tie.bottom, tie.right, metal["top"].center().y)
     row.pins[ring] = ("met1", metal["bottom"])
     row.ring = outer
 

@@ -5,12 +5,17 @@ PORTS = ("da", "db", "ga", "gb", "s", "b")
 
 
 def pattern(units):
-    if units < 2 or units % 2:
-        raise DrawError(f"a common-centroid row needs an even number of units a side, not {units}")
-    return "-" + "ABBA" * (units // 2) + "-"
+    """ABBA for two units a side. From four units a side the blocks are
+    ABBABAAB, so that each side has one unit at an end of the row and its
+    outer source column, which carries one finger's current, not two."""
+    if units == 2:
+        return "-ABBA-"
+    if units < 2 or units % 4:
+        raise DrawError(f"a common-centroid row needs 2 units a side or a multiple of 4, not {units}")
+    return "-" + "ABBABAAB" * (units // 4) + "-"
 
 
-def describe(name, kind, w, l, fingers, nets, units=2, shield=None):
+def describe(name, kind, w, l, fingers, nets, units=4, shield=None):
     """Units and match group of a common-centroid pair. nets maps the ports
     da db ga gb s b to the circuit's nets. The sources are common."""
     missing = [port for port in PORTS if port not in nets]
@@ -24,7 +29,7 @@ def describe(name, kind, w, l, fingers, nets, units=2, shield=None):
                          for index in range(units)]
         devices += units_of_side
         members[nets[f"g{side}"]] = [device.name for device in units_of_side]
-    tie = {"d": nets["s"], "g": nets["s"], "s": nets["s"], "b": nets["b"]}
+    tie = {"d": nets["s"], "g": nets["b"], "s": nets["b"], "b": nets["b"]}
     dummies = [Device(f"{name}X{index + 1}", kind, dict(tie), w, l, 1) for index in range(2)]
     devices += dummies
     group = MatchGroup(name, "pair", members, [device.name for device in dummies], [pattern(units)],

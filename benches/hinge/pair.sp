@@ -1,0 +1,40 @@
+* systematic input offset of the common-centroid pairs
+
+.param vcmn = 1.1
+.param vcmp = 0.4
+
+vdd vdd 0 {vdd}
+vid id 0 0
+
+* nmos pair, tail current into s
+ega gan 0 vol='vcmn + v(id)/2'
+egb gbn 0 vol='vcmn - v(id)/2'
+vdan dan 0 {vdd - 0.5}
+vdbn dbn 0 {vdd - 0.5}
+itn sn 0 10u
+xn dan dbn gan gbn sn 0 pair_nmos
+
+* pmos pair, tail current from vdd
+eha gap 0 vol='vcmp + v(id)/2'
+ehb gbp 0 vol='vcmp - v(id)/2'
+vdap dap 0 0.5
+vdbp dbp 0 0.5
+itp vdd sp 10u
+xp dap dbp gap gbp sp vdd pair_pmos
+
+.control
+dc vid -50m 50m 50u
+let diffn = i(vdan) - i(vdbn)
+let diffp = i(vdap) - i(vdbp)
+
+* crossings go to a variable only, so that no other figure is printed
+meas dc crossn when diffn = 0 > /dev/null
+meas dc crossp when diffp = 0 > /dev/null
+
+let offset_uv = abs(crossn) * 1e6
+echo "offset_uv = $&offset_uv"
+let offset_uv = abs(crossp) * 1e6
+echo "offset_uv = $&offset_uv"
+.endc
+
+.end
