@@ -9,7 +9,7 @@ The netlist and the layout are written by two separate writers from the same `Ci
 | command | what it does |
 |---|---|
 | `make` | builds every netlist and layout from source into `build/<kit>/spice/` and `build/<kit>/gds/` |
-| `make check` | runs pytest, then `signoff run` on every configuration in `signoff/` (two at a time), then prints `signoff/pending` |
+| `make check` | runs pytest, then `signoff run` on every configuration in `signoff/` (two at a time), then holds the pair's Monte Carlo sigma against the kit's matching coefficients (`make crosscheck`), then prints `signoff/pending` |
 
 `.ci/run` installs the pinned Python packages into `.venv` and runs both commands. It needs `make` and `patch`, which it installs from Debian when they are missing.
 
@@ -27,7 +27,16 @@ The library draws these devices. SKY130 geometry is drawn by the project's own c
 
 A unit MOS has its fingers on one diffusion strip. The sources are strapped on metal 1 above the strip, the drains below it, and the gates are joined by a contacted poly bar below the drain strap. The finger width `w` is that of one finger, and the netlist gives the total width with `nf` set to the finger count.
 
-The signed-off test cells are `nmos_ring` and `pmos_ring` (w 2 um, l 0.5 um, 2 fingers, each in its guard ring) and `mim_unit` (10 um by 10 um), with a set of size cells at the edges of the drawers' range (`hinge_cells.blocks.testcells`). Their configuration is `signoff/hinge_sky130.toml`.
+The matched primitives are built from these devices and described in `doc/primitives.rst`.
+
+| primitive | drawer | ports |
+|---|---|---|
+| common-centroid pair | `hinge_cells.primitives.pair`, `hinge_cells.primitives.mosrow` | da db ga gb s b |
+| ratioed mirror | `hinge_cells.primitives.mirror`, `hinge_cells.primitives.mosrow` | d0 d1..dn g s b |
+| unit-capacitor array | `hinge_cells.primitives.caparray` | t0..tn bot |
+| channel router | `hinge_cells.route.channel` | none |
+
+The signed-off test cells are `nmos_ring` and `pmos_ring` (w 2 um, l 0.5 um, 2 fingers, each in its guard ring), `mim_unit` (10 um by 10 um), a set of size cells at the edges of the drawers' range, the pairs `pair_nmos` and `pair_pmos`, the 1:4 mirror `mirror_nmos_14` and the arrays `caps_11` and `caps_124` (`hinge_cells.blocks.testcells`). Their configuration is `signoff/hinge_sky130.toml`, with the benches in `benches/hinge/`. Every cell with a match group also gets a match file beside its GDS.
 
 ## Layout of the repository
 
@@ -36,6 +45,8 @@ The signed-off test cells are `nmos_ring` and `pmos_ring` (w 2 um, l 0.5 um, 2 f
 | `hinge_cells/kits` | layer maps, rule values named after each kit's rule manual, model names and netlist syntax |
 | `hinge_cells/devices`, `hinge_cells/primitives` | the drawers |
 | `hinge_cells/blocks` | circuit descriptions |
+| `hinge_cells/route` | the channel router |
+| `benches` | ngspice decks that signoff runs on the extracted netlists |
 | `signoff` | sign-off configurations, the locked limits and the pending list |
 | `tests` | pytest, with project-written inputs in `tests/cases`, outside files in `tests/fixtures` and deliberate-bug patches in `tests/faults` |
 | `doc` | reference pages and the design review |
