@@ -154,3 +154,45 @@ def test_match_file(drawn):
     assert group["members"] == {"d0": ["MA1"], "d1": ["MB1", "MB2", "MB3", "MB4"]}
     assert group["dummies"] == ["MX1", "MX2"]
     assert intent["rings"] == [{"net": "b", "kind": "ptap", "encloses": ["M"]}]
+
+
+def test_row_refuses_a_dummy_off_the_ring():
+    nets = {port: port for port in pair.PORTS}
+    devices, group = pair.describe("P", "nmos", 1.0, 0.5, 2, nets)
+    devices[-1].nets["g"] = "s"
+    circuit = Circuit("bad", list(pair.PORTS), devices, [Row(["P"], ring="b")], [group])
+    with pytest.raises(DrawError, match="gate and source on the ring net"):
+        layout.build(circuit, KIT)
+
+
+def test_row_refuses_units_of_two_sizes():
+    nets = {port: port for port in pair.PORTS}
+    devices, group = pair.describe("P", "nmos", 1.0, 0.5, 2, nets)
+    devices[0].w = 1.5
+    circuit = Circuit("bad", list(pair.PORTS), devices, [Row(["P"], ring="b")], [group])
+    with pytest.raises(DrawError, match="one kind and size"):
+        layout.build(circuit, KIT)
+
+
+@pytest.mark.parametrize("row, words", [
+    ("ABBABAAB", "one dummy at each end"),
+    ("-ABB-ABAAB-", "one dummy at each end"),
+    ("-ABBABAABA-", "no unit left"),
+    ("-ABBABAA-", "leaves units unplaced"),
+])
+def test_row_refuses_a_garbled_pattern(row, words):
+    nets = {port: port for port in pair.PORTS}
+    devices, group = pair.describe("P", "nmos", 1.0, 0.5, 2, nets)
+    group.pattern = [row]
+    circuit = Circuit("bad", list(pair.PORTS), devices, [Row(["P"], ring="b")], [group])
+    with pytest.raises(DrawError, match=words):
+        layout.build(circuit, KIT)
+
+
+def test_row_refuses_two_rows():
+    nets = {port: port for port in pair.PORTS}
+    devices, group = pair.describe("P", "nmos", 1.0, 0.5, 2, nets)
+    group.pattern = ["-ABBA-", "-BAAB-"]
+    circuit = Circuit("bad", list(pair.PORTS), devices, [Row(["P"], ring="b")], [group])
+    with pytest.raises(DrawError, match="one-row"):
+        layout.build(circuit, KIT)

@@ -28,10 +28,7 @@ def draw(layout, kit, kind, w, l, fingers, name):
     side_enclosure, end_enclosure = (kit.rule(rule) for rule in first.lower_enclosure["diff"])
 
     # source and drain columns
-    strip = max(_strip_width(kit, name) + kit.rule(f"{kit.cuts[name].upper}.space")
-                for name in kit.metal_path) - length
-    inner = max(2 * gate_space + contact, strip)
-    inner = 2 * kit.up((inner + 1) // 2)
+    inner = column_width(kit, length)
     outer = kit.up(max(kit.rule("gate.sd_extension"), gate_space + contact + side_enclosure))
     pitch = length + inner
     gates = [outer + i * pitch for i in range(fingers)]
@@ -101,6 +98,15 @@ def draw(layout, kit, kind, w, l, fingers, name):
         "s": ("met1", source),
         "g": ("met1", gate_stack["met1"]),
     })
+
+
+def column_width(kit, length):
+    """Width of a contacted column between two gates of the given length."""
+    contact = kit.rule(kit.cuts[kit.metal_path[0]].size)
+    strip = max(_strip_width(kit, name) + kit.rule(f"{kit.cuts[name].upper}.space")
+                for name in kit.metal_path) - length
+    inner = max(2 * kit.rule("contact.gate_space") + contact, strip)
+    return 2 * kit.up((inner + 1) // 2)
 
 
 def _strip_width(kit, name):

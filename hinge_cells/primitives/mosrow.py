@@ -40,11 +40,8 @@ def geometry(kit, w, l):
     length = round(l * 1000)
     first = kit.cuts[kit.metal_path[0]]
     contact = kit.rule(first.size)
-    gate_space = kit.rule("contact.gate_space")
     side, end = (kit.rule(rule) for rule in first.lower_enclosure["diff"])
-    strip = max(mos._strip_width(kit, name) + kit.rule(f"{kit.cuts[name].upper}.space")
-                for name in kit.metal_path) - length
-    inner = 2 * kit.up((max(2 * gate_space + contact, strip) + 1) // 2)
+    inner = mos.column_width(kit, length)
     outer = kit.up(max(contact // 2 + side, kit.rule("gate.sd_extension") - inner // 2))
     return Geometry(width, length, inner, length + inner, outer, contact, end)
 
