@@ -225,3 +225,95 @@ run. Case 2 rests on arithmetic alone.
      - Not built yet.
      - Layout-check test case of the 1:2:4 array with its top dummy row
        removed. Not run yet.
+
+Review of the matched rows
+--------------------------
+
+The rows of the common-centroid pair were changed while the SKY130
+primitives were built. In the extracted ABBA pair (two units a side of
+2 um x 2 fingers, 10 uA tail) the systematic offset was 30 uV (NMOS) and
+81 uV to 94 uV (PMOS) against the 100 uV limit, and the gate nets differed by
+2.9 % in wiring capacitance. The source column at each end of the row carries
+one finger's current where every inner one carries two, and in ABBA both
+ends belong to side A. The rows are now built of ABBABAAB blocks from four
+units a side, and each dummy has its gate and outer column on the ring net
+(runs/2026-12-20-hinge-sky130). This change was reviewed once by a reviewer
+with only the requirements and the plan, who ran ngspice operating points on
+SG13G2 for the leakage and headroom figures and no extraction. The faults
+shown are below, numbered on from the second review's cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 32 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 4
+     - An odd number of units a side (1, 3, 5) has no common centroid in one
+       row or on any full grid, and counts of 6, 10 and so on had no rule.
+     - Blocks the block wherever the sizing gives such a count.
+     - Odd counts are refused with an error. Counts of 2 mod 4 from 6 on are
+       one ABBA followed by ABBABAAB blocks, which keeps each side at one end.
+     - ``test_pair_pattern_puts_each_side_at_one_end`` and
+       ``test_pair_pattern_refuses_other_counts``.
+   * - 5
+     - A mirror with two members of odd count (1:1, 1:1:1, 1:3) can't share a
+       centroid in one row, for example 1:1:1 as B A C.
+     - Blocks the oscillator and any 1:1 mirror of the op-amp.
+     - Refused with an error that asks for every count to be doubled (1:1
+       becomes B A A B).
+     - ``test_mirror_refuses_garbled_ratios``.
+   * - 6
+     - ABBA is kept for two units a side. Side A then owns both end columns,
+       and the offset grows with the tail current, crossing 100 uV near
+       11 uA to 12 uA for the PMOS pair above.
+     - Degrades margin.
+     - Two units a side are left for pairs whose offset cancels (the input
+       pairs on CH), and the test cells use four units a side.
+     - ``pair`` bench on each pair that uses two units, at its largest tail
+       current. Not run yet.
+   * - 7
+     - A pair whose body is its common source puts the dummies' gate and both
+       columns on s, the case in which Magic merged the dummy's terminals and
+       unbalanced the end columns.
+     - Minor.
+     - A row whose source is the ring net is refused.
+     - ``test_row_refuses_a_source_on_the_ring``.
+   * - 8
+     - Matched devices that do not share a source (folded-cascode devices, the
+       beta multiplier's degenerated device) would have their sources shorted
+       by the shared columns of a row.
+     - Blocks the op-amp and the oscillator if drawn so.
+     - A row refuses units on two source nets. Such devices are drawn as unit
+       MOS devices.
+     - ``test_row_refuses_members_on_two_sources``, and LVS of ``opamp`` and
+       ``relosc``. Not built yet.
+   * - 9
+     - A ``pair_off_centroid`` patch that moves one unit splits the shared
+       diffusion, so the dummy rule, DRC or LVS can fail even when the
+       centroid code is broken.
+     - Minor (a weak test).
+     - The patch reorders the row instead (ABBABAAB to ABBABABA), which moves
+       side A's centroid half a unit pitch from side B's and keeps the row
+       whole and clean. The test matches the centroid failure in the report.
+     - The ``pair_off_centroid`` fault of the layout-check issue. Not built
+       yet.
+   * - 10
+     - Four units a side of 1 um x 0.5 um on CH give 4 um2 a device, against
+       at most 2 um2 on SG13G2. The gate current at ff 85 C rises by about
+       20 pA, which adds 0.2 mV of droop over 20 us on 2 pF, and the
+       op-amp's offset sigma halves, which tightens the mismatch-ratio goal.
+     - Degrades margin.
+     - The input pairs on CH use two units a side, or units of at most
+       0.25 um2 with fingers of at least 0.30 um.
+     - Sizing test of the gate area on CH and the ``hold`` bench at
+       ff 85 C. Not built yet.
+
+The review found no fault in the gradient cancellation of ABBABAAB (equal
+first and second moments), in the dummies staying off with the body on vss
+or vdd anywhere in the input range, or in their leakage (two SG13G2 NMOS
+dummies take about 20 nA from the common source at ff 85 C, which is common
+mode).

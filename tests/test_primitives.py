@@ -19,21 +19,26 @@ def centroids(sequence):
     return {letter: sum(places) / len(places) for letter, places in found.items()}
 
 
-@pytest.mark.parametrize("units, expected", [(2, "-ABBA-"), (4, "-ABBABAAB-"), (8, "-ABBABAABABBABAAB-")])
+@pytest.mark.parametrize("units, expected", [(2, "-ABBA-"), (4, "-ABBABAAB-"), (6, "-ABBAABBABAAB-"),
+                                             (8, "-ABBABAABABBABAAB-")])
 def test_pair_pattern(units, expected):
     assert pair.pattern(units) == expected
     found = centroids(expected[1:-1])
     assert found["A"] == found["B"]
 
 
-def test_pair_pattern_puts_each_side_at_one_end():
-    row = pair.pattern(4)
+@pytest.mark.parametrize("units", [4, 6, 8, 10, 12])
+def test_pair_pattern_puts_each_side_at_one_end(units):
+    row = pair.pattern(units)
     assert {row[1], row[-2]} == {"A", "B"}
+    found = centroids(row[1:-1])
+    assert found["A"] == found["B"]
+    assert row.count("A") == row.count("B") == units
 
 
-@pytest.mark.parametrize("units", [0, 1, 3, 6])
+@pytest.mark.parametrize("units", [0, 1, 3, 5, 7, 2.0, True])
 def test_pair_pattern_refuses_other_counts(units):
-    with pytest.raises(DrawError, match="multiple of 4"):
+    with pytest.raises(DrawError, match="even number"):
         pair.pattern(units)
 
 
@@ -195,4 +200,21 @@ def test_row_refuses_two_rows():
     group.pattern = ["-ABBA-", "-BAAB-"]
     circuit = Circuit("bad", list(pair.PORTS), devices, [Row(["P"], ring="b")], [group])
     with pytest.raises(DrawError, match="one-row"):
+        layout.build(circuit, KIT)
+
+
+def test_row_refuses_a_source_on_the_ring():
+    nets = {port: port for port in pair.PORTS} | {"s": "b"}
+    devices, group = pair.describe("P", "nmos", 1.0, 0.5, 2, nets)
+    circuit = Circuit("bad", ["da", "db", "ga", "gb", "b"], devices, [Row(["P"], ring="b")], [group])
+    with pytest.raises(DrawError, match="source is the ring net"):
+        layout.build(circuit, KIT)
+
+
+def test_row_refuses_members_on_two_sources():
+    nets = {"d0": "d0", "d1": "d1", "g": "g", "s": "s", "b": "b"}
+    devices, group = mirror.describe("M", "nmos", 2.0, 1.0, 2, [1, 4], nets)
+    devices[0].nets["s"] = "x"
+    circuit = Circuit("bad", ["d0", "d1", "g", "s", "b", "x"], devices, [Row(["M"], ring="b")], [group])
+    with pytest.raises(DrawError, match="one source net"):
         layout.build(circuit, KIT)

@@ -15,7 +15,8 @@ def sequence(ratios):
             raise DrawError(f"mirror ratios are whole numbers of at least 1, not {ratio!r}")
     odd = [LETTERS[index] for index, ratio in enumerate(ratios) if ratio % 2]
     if len(odd) > 1:
-        raise DrawError(f"members {' and '.join(odd)} both have odd unit counts, so one row can't share a centroid")
+        raise DrawError(f"members {' and '.join(odd)} have odd unit counts, so one row can't share a centroid:"
+                        " double every count")
     halves = {LETTERS[index]: ratio // 2 for index, ratio in enumerate(ratios)}
     total = sum(halves.values())
     half = []

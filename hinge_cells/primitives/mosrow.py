@@ -171,6 +171,8 @@ def draw(layout, kit, circuit, group, ring, name):
     if len(sizes) != 1:
         raise DrawError(f"{group.name}: every unit of a row must have one kind and size")
     kind, w, l, fingers = sizes.pop()
+    if len({devices[unit].nets["s"] for units in group.members.values() for unit in units}) != 1:
+        raise DrawError(f"{group.name}: the units of a row share their source columns, so they need one source net")
     for unit in group.dummies:
         if (devices[unit].kind, devices[unit].w, devices[unit].l, devices[unit].fingers) != (kind, w, l, 1):
             raise DrawError(f"{group.name}: dummy {unit} must be one finger of the units' kind and size")
@@ -215,6 +217,9 @@ def draw(layout, kit, circuit, group, ring, name):
     # dummies at both ends, the left one mirrored, each with its gate and
     # outer column on the ring, so that its drain alone joins the row
     sources = {devices[unit].nets["s"] for units in group.members.values() for unit in units}
+    if ring in sources:
+        raise DrawError(f"{group.name}: the units' source is the ring net {ring}, which would leave the dummies on"
+                        " the source too")
     ties = []
     for device_name, trans in ((dummies[0], db.Trans(db.Trans.M90, 0, 0)), (dummies[1], db.Trans(len(active) * span, 0))):
         device = devices[device_name]

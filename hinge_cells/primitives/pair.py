@@ -5,14 +5,14 @@ PORTS = ("da", "db", "ga", "gb", "s", "b")
 
 
 def pattern(units):
-    """ABBA for two units a side. From four units a side the blocks are
-    ABBABAAB, so that each side has one unit at an end of the row and its
-    outer source column, which carries one finger's current, not two."""
-    if units == 2:
-        return "-ABBA-"
-    if units < 2 or units % 4:
-        raise DrawError(f"a common-centroid row needs 2 units a side or a multiple of 4, not {units}")
-    return "-" + "ABBABAAB" * (units // 4) + "-"
+    """ABBA for two units a side, and from four units a side ABBABAAB blocks,
+    led by one ABBA when the count is not a multiple of 4. From four units each
+    side has one unit at an end of the row and its outer source column, which
+    carries one finger's current, not two."""
+    if isinstance(units, bool) or not isinstance(units, int) or units < 2 or units % 2:
+        raise DrawError(f"a common-centroid row needs an even number of units a side, at least 2, not {units!r}")
+    head = "ABBA" if units % 4 else ""
+    return "-" + head + "ABBABAAB" * (units // 4) + "-"
 
 
 def describe(name, kind, w, l, fingers, nets, units=4, shield=None):
