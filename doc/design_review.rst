@@ -5,10 +5,9 @@ The table below is the design review of the plan (hinge-cells architecture).
 It was made before any design work by reviewers who had only the requirements
 and the plan, and every fault in it was shown on a concrete case worked
 through the plan at its worst corner. The plan was changed for each fault.
-None of the parts concerned is built yet, because the project is still at its
-first issue (the SKY130 unit MOS, MIM unit and guard rings). Each row
-therefore names the test or run that will cover the fault, and none of them
-has been run.
+The parts concerned (the peak detector, the oscillator and the layout check)
+are not built yet, so each row names the test or run that will cover the
+fault, and none of them has been run.
 
 .. list-table::
    :header-rows: 1
