@@ -238,8 +238,6 @@ def draw(layout, kit, circuit, group, ring, name):
         member = net or "dummy"
         instance.set_property(MATCH_PROPERTY, f"{group.name}:{member}")
         instance.set_property(UNIT_PROPERTY, device.name)
-        array.units.append({"unit": device.name, "member": member, "x": x + geo.side // 2,
-                            "y": y + geo.side // 2, "area": round(w * l * 1e6)})
 
         # every stub band is open across the channel, and a dummy's stub stops
         # short and drops to its column plate

@@ -27,12 +27,9 @@ class Geometry:
 
 @dataclass
 class Row:
-    """A drawn row of matched units: the cell, the port pins, and the units with
-    their member net and centre, for the match file."""
+    """A drawn group of matched units and its port pins, {net: (layer, box)}."""
     cell: db.Cell
     pins: dict = field(default_factory=dict)
-    units: list = field(default_factory=list)
-    ring: db.Box = None
 
 
 def geometry(kit, w, l):
@@ -156,7 +153,7 @@ def dummy_cell(layout, kit, geo, name):
 
 
 def expand(pattern):
-    rows = [row for row in pattern]
+    rows = list(pattern)
     if len(rows) != 1:
         raise DrawError("only one-row patterns are drawn")
     return rows[0]
@@ -171,7 +168,8 @@ def draw(layout, kit, circuit, group, ring, name):
     if len(sizes) != 1:
         raise DrawError(f"{group.name}: every unit of a row must have one kind and size")
     kind, w, l, fingers = sizes.pop()
-    if len({devices[unit].nets["s"] for units in group.members.values() for unit in units}) != 1:
+    sources = {devices[unit].nets["s"] for units in group.members.values() for unit in units}
+    if len(sources) != 1:
         raise DrawError(f"{group.name}: the units of a row share their source columns, so they need one source net")
     for unit in group.dummies:
         if (devices[unit].kind, devices[unit].w, devices[unit].l, devices[unit].fingers) != (kind, w, l, 1):
@@ -205,18 +203,15 @@ def draw(layout, kit, circuit, group, ring, name):
         member = device.nets[group.key]
         instance.set_property(MATCH_PROPERTY, f"{group.name}:{member}")
         instance.set_property(UNIT_PROPERTY, device.name)
-        for i, drawn in enumerate(columns):
+        for i in range(len(columns)):
             net = device.nets["s"] if i % 2 == 0 else device.nets["d"]
-            _add_pin(column_pins, x + i * geo.pitch, net, drawn["met1"].top, group.name)
+            _add_pin(column_pins, x + i * geo.pitch, net, group.name)
         gate_pins.append((device.nets["g"], x + gate["met1"].center().x, centre_y))
-        row.units.append({"unit": device.name, "member": member, "x": x + span // 2, "y": geo.width // 2,
-                          "area": round(w * l * fingers * 1e6)})
     if any(queues.values()):
         raise DrawError(f"{group.name}: the pattern leaves units unplaced")
 
     # dummies at both ends, the left one mirrored, each with its gate and
     # outer column on the ring, so that its drain alone joins the row
-    sources = {devices[unit].nets["s"] for units in group.members.values() for unit in units}
     if ring in sources:
         raise DrawError(f"{group.name}: the units' source is the ring net {ring}, which would leave the dummies on"
                         " the source too")
@@ -252,7 +247,6 @@ def draw(layout, kit, circuit, group, ring, name):
     for tie in ties:
         canvas.rect(conductor, tie.left, tie.bottom, tie.right, metal["top"].center().y)
     row.pins[ring] = ("met1", metal["bottom"])
-    row.ring = outer
 
     # channels above and below
     pins = [channel.Pin(net, x, "bottom", top_y) for x, net in sorted(column_pins.items())]
@@ -272,7 +266,7 @@ def draw(layout, kit, circuit, group, ring, name):
     return row
 
 
-def _add_pin(pins, x, net, y, name):
+def _add_pin(pins, x, net, name):
     if pins.get(x, net) != net:
         raise DrawError(f"{name}: column at {x / 1000} um joins {pins[x]} and {net}")
     pins[x] = net
