@@ -102,6 +102,8 @@ class Circuit:
         if sorted(placed) != sorted(names):
             raise CircuitError(f"{self.name}: every device must be placed in exactly one row")
         for row in self.rows:
+            if any(item in groups for item in row.items) and len(row.items) != 1:
+                raise CircuitError(f"{self.name}: a row with a match group holds that group alone")
             if row.ring and row.ring not in nets:
                 raise CircuitError(f"{self.name}: ring net {row.ring} reaches no device")
             devices = [self.device(unit) for item in row.items

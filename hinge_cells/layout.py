@@ -34,12 +34,12 @@ def build(circuit, kit):
     for row in circuit.rows:
         x = 0
         boxes = []
-        ringed = False
+        grouped = False
         for item in row.items:
             group = circuit.group(item)
             if group is not None:
                 drawn = draw_group(layout, kit, circuit, group, row.ring, f"{circuit.name}_{group.name}")
-                ringed = ringed or bool(row.ring)
+                grouped = True
                 named = drawn.pins.items()
             else:
                 device = circuit.device(item)
@@ -54,7 +54,7 @@ def build(circuit, kit):
                 pins.append((net, layer, box.transformed(trans)))
             x += bbox.width() + gap
         extent = bounds(boxes)
-        if row.ring and not ringed:
+        if row.ring and not grouped:
             kind = guardring.RING_OF[circuit.device(row.items[0]).kind]
             metal, extent = guardring.draw(canvas, kind, extent)
             pins.append((row.ring, "met1", metal["bottom"]))

@@ -82,6 +82,14 @@ def test_group_needs_two_members_and_a_known_kind():
         MatchGroup("G", "ladder", {"a": ["A1"], "b": ["B1"]}, [], ["-AB-"])
 
 
+def test_group_row_holds_the_group_alone():
+    nets = {port: port for port in pair.PORTS}
+    devices, group = pair.describe("P", "nmos", 2.0, 0.5, 2, nets)
+    extra = Device("M9", "nmos", {"d": "da", "g": "ga", "s": "s", "b": "b"}, 1.0, 0.5)
+    with pytest.raises(CircuitError, match="group alone"):
+        Circuit("bad", list(pair.PORTS), devices + [extra], [Row(["P", "M9"], ring="b")], [group])
+
+
 def test_group_units_are_placed_once():
     nets = {port: port for port in pair.PORTS}
     devices, group = pair.describe("P", "nmos", 2.0, 0.5, 2, nets)
