@@ -175,9 +175,10 @@ The Monte Carlo sigma is 1.07 times the estimate of 3.57 mV from the kit's
 mismatch coefficients (``hinge_cells.pelgrom``), which ``make check`` holds
 within 0.65 to 1.35. The two nets of each matched pair differ by less than
 0.1 % in extracted wiring capacitance (``tests/test_extracted.py``, limit 1 %).
-The capacitance that the caps bench measures on the extracted arrays is 1.08
-to 1.09 times the area and perimeter estimate of 207.6 fF a unit, and
-``tests/test_caparray.py`` holds the recorded figures against that estimate.
+The capacitance that the caps bench measures on the extracted arrays at tt is
+1.08 to 1.09 times the area and perimeter estimate of 207.6 fF a unit
+(runs/2026-12-20-hinge-sky130), and ``tests/test_caparray.py`` holds those
+recorded figures against that estimate.
 
 The schematic netlists give no systematic offset or ratio error, because their
 units are identical, so these rows mean something on the extracted netlists

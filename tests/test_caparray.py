@@ -19,6 +19,7 @@ PERIMETER_FF_PER_UM = 0.19
 # group capacitance in fF at tt on Magic's extraction, wiring included, read from
 # `signoff extract signoff/hinge_sky130.toml caps_11 caps_124` and then
 # `signoff sim signoff/hinge_sky130.toml caps --corner tt`
+# caps bench at tt on the extracted arrays, runs/2026-12-20-hinge-sky130
 EXTRACTED = {
     "caps_11": {"t0": 448.023, "t1": 448.023},
     "caps_124": {"t0": 225.595, "t1": 451.213, "t2": 902.439},
@@ -158,21 +159,6 @@ def test_on_grid(built, name):
                 assert point.x % KIT.grid_nm == 0 and point.y % KIT.grid_nm == 0
         for text in db.Texts(top.begin_shapes_rec(index)).each():
             assert text.trans.disp.x % KIT.grid_nm == 0 and text.trans.disp.y % KIT.grid_nm == 0
-
-
-@pytest.mark.parametrize("name", CELLS)
-def test_ports_labelled_on_metal(built, name):
-    circuit, built_layout = built[name]
-    top = built_layout.top_cell()
-    found = {}
-    for metal, (layer, datatype) in KIT.labels.items():
-        for shape in top.shapes(built_layout.layer(layer, datatype)).each():
-            if shape.is_text():
-                found[shape.text.string] = (metal, shape.text.trans.disp)
-    assert sorted(found) == sorted(circuit.ports)
-    for text, (metal, point) in found.items():
-        touched = region(built_layout, metal).interacting(db.Region(db.Box(point, point).enlarged(1)))
-        assert touched.count() == 1, text
 
 
 @pytest.mark.parametrize("name", CELLS)

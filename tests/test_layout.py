@@ -17,10 +17,12 @@ def region(built, name):
 
 @pytest.fixture(scope="module")
 def cells():
-    return {circuit.name: (circuit, layout.build(circuit, KIT)) for circuit in testcells.all_cells()}
+    circuits = testcells.all_cells() + testcells.matched_cells()
+    return {circuit.name: (circuit, layout.build(circuit, KIT)) for circuit in circuits}
 
 
-@pytest.mark.parametrize("name", ["nmos_ring", "pmos_ring", "mim_unit"])
+@pytest.mark.parametrize("name", ["nmos_ring", "pmos_ring", "mim_unit", "pair_nmos", "pair_pmos", "mirror_nmos_14",
+                                  "caps_11", "caps_124"])
 def test_ports_labelled_on_metal(cells, name):
     circuit, built = cells[name]
     top = built.top_cell()

@@ -48,3 +48,13 @@ Extracted capacitance between each top-plate net and the bottom plate, from `sig
 | caps_124 (1, 2, 4 units) | 19.550 fF | 39.123 fF | 78.259 fF | 19.55 to 19.56 fF |
 
 The top plates also couple to each other and to the substrate (2.2 to 5.5 fF a net). The caps bench holds every top plate and the substrate at AC ground, so these do not enter the ratio.
+
+## Capacitance measured by the caps bench
+
+The caps bench echoes each group's capacitance to the bottom plate on the extracted arrays (from `build/signoff/hinge_sky130/spec/caps/<corner>/run.log`). The tt figures are the ones that `tests/test_caparray.py` holds against the area and perimeter estimate of 207.6 fF a unit (2 fF/um2 and 0.19 fF/um on 10 um x 10 um), which they exceed by 8.7 % (caps_124 t0) to 7.9 % (caps_11, two units).
+
+| corner | caps_11 t0 / t1 (fF) | caps_124 t0 / t1 / t2 (fF) |
+|---|---|---|
+| tt 27 C | 448.023 / 448.023 | 225.595 / 451.213 / 902.439 |
+| ss -40 C | 504.055 / 504.055 | 253.611 / 507.245 / 1014.5 |
+| ff 85 C | 395.86 / 395.86 | 199.513 / 399.05 / 798.112 |
