@@ -1,5 +1,5 @@
 PYTHON ?= $(firstword $(wildcard .venv/bin/python) python3)
-KITS = sky130
+KITS = sky130 sg13g2
 CONFIGS = $(patsubst signoff/%.toml,%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
 .PHONY: all check test signoff crosscheck lock $(addprefix signoff-,$(CONFIGS))

@@ -40,6 +40,17 @@ class Canvas:
     def box(self, name, box):
         return self.rect(name, box.left, box.bottom, box.right, box.top)
 
+    def implant(self, kind, box):
+        """The kind's implant over box, where the kit draws one."""
+        name = self.kit.implants[kind]
+        return self.box(name, box) if name else None
+
+    def device_implant(self, kind, diff):
+        """The implant of a MOS strip whose gates cross the strip's top and bottom edges."""
+        side = self.kit.rule("implant.enclosure")
+        end = max(side, self.kit.rule("implant.gate_enclosure"))
+        return self.implant(kind, grow(diff, side, end))
+
     def label(self, metal, text, box):
         layer, datatype = self.kit.labels[metal]
         centre = box.center()

@@ -1,6 +1,6 @@
 * signed input offset of the common-centroid pairs under mismatch
 
-.param vcmn = 1.1
+.param vcmn = 'vdd - 0.7'
 .param vcmp = 0.4
 
 vdd vdd 0 {vdd}

@@ -29,5 +29,10 @@ def draw(layout, kit, w, l, name):
     for box in cuts:
         canvas.box(cut.layer, box)
     top = grow(bounds(cuts), kit.rule(cut.upper_enclosure[0]))
+    least = kit.rule(f"{stack['top']}.width")
+    if top.width() < least:
+        top = grow(top, kit.up((least - top.width() + 1) // 2), 0)
+    if top.height() < least:
+        top = grow(top, 0, kit.up((least - top.height() + 1) // 2))
     canvas.box(stack["top"], top)
     return Drawn(cell, {"top": (stack["top"], top), "bot": (stack["bottom"], tab)})

@@ -46,7 +46,7 @@ def draw(layout, kit, kind, w, l, fingers, name):
 
     # straps, sources above and drains below
     strap = 2 * kit.rule("met1.width")
-    space = kit.rule("met1.space")
+    space = kit.rule("met1.wide_space")
     top = max(box.top for box in metal) + space
     bottom = min(box.bottom for box in metal) - space
     left = min(box.left for box in metal)
@@ -89,7 +89,7 @@ def draw(layout, kit, kind, w, l, fingers, name):
         canvas.box(kit.poly_marker, marker)
 
     # implant and well
-    canvas.box(kit.implants[kind], grow(diff, kit.rule("implant.enclosure")))
+    canvas.device_implant(kind, diff)
     if kind == "pmos":
         canvas.box(kit.well, grow(diff, kit.rule("well.pdiff_enclosure")))
 

@@ -17,7 +17,7 @@ def draw(canvas, kind, box, along, keep_clear=0):
     if kind not in KINDS:
         raise ValueError(f"unknown tap kind {kind!r}: use ptap or ntap")
     canvas.box("tap", box)
-    canvas.box(kit.implants[kind], grow(box, kit.rule("implant.enclosure")))
+    canvas.implant(kind, grow(box, kit.rule("implant.enclosure")))
     first = kit.cuts[kit.metal_path[0]]
     contact = kit.rule(first.size)
     _, end = (kit.rule(rule) for rule in first.lower_enclosure["tap"])

@@ -112,6 +112,13 @@ def _even(kit, nm):
     return math.ceil(nm / step - 1e-9) * step
 
 
+def _wide_space(kit, layer):
+    """Space beside the plane and the column plates, which are wide metal:
+    the kit's wide-metal space, or else twice the least space."""
+    role = f"{layer}.wide_space"
+    return kit.rule(role) if role in kit.roles else 2 * kit.rule(f"{layer}.space")
+
+
 def _optional(kit, role):
     try:
         return kit.rule(role)
@@ -126,9 +133,9 @@ def geometry(kit, side, plate, tab, slots):
     bottom_side, bottom_end = (kit.rule(rule) for rule in cut.lower_enclosure[bottom])
     top_side, _ = (kit.rule(rule) for rule in cut.upper_enclosure)
 
-    # twice the least space, because the plane and the column plates are wide metal
-    bottom_gap = 2 * kit.rule(f"{bottom}.space")
-    top_gap = 2 * kit.rule(f"{top}.space")
+    bottom_gap = _wide_space(kit, bottom)
+    top_gap = _wide_space(kit, top)
+    top_width = kit.rule(f"{top}.width")
     track = _even(kit, max(kit.rule(f"{bottom}.width"), via + 2 * bottom_side))
     stub = _even(kit, max(kit.rule(f"{top}.width"), via + 2 * top_side))
     shield = kit.up(kit.rule(f"{bottom}.width"))
@@ -137,9 +144,13 @@ def geometry(kit, side, plate, tab, slots):
     # capm.11 and capm.2a together rather than capm.11 alone
     clearance = kit.up(_optional(kit, "mim.bottom_metal_space") + kit.rule("mim.space"))
     enclosure = kit.rule("mim.bottom_enclosure")
-    left = max(clearance, -tab.left + bottom_gap)
+    # the plane keeps its least width at both edges and beside the stub bands
+    left = max(clearance, -tab.left + bottom_gap, top_width + top_gap + bottom_gap - plate.left,
+               top_width + 2 * top_gap + top_side - plate.left - (track - via) // 2)
     tie = plate.right - side + top_gap + via + bottom_side
-    right = max(clearance, enclosure + bottom_gap, tie + bottom_gap)
+    right = max(clearance, enclosure + bottom_gap, tie + bottom_gap,
+                top_width + top_gap + bottom_gap + plate.right - side)
+    left, right = kit.up(left), kit.up(right)
     channel = slots * track + (slots - 1) * (2 * bottom_gap + shield)
 
     # rows far enough apart for a rung of the plane, with its vias clear of the plates

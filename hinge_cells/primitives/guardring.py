@@ -7,8 +7,13 @@ RING_OF = {"nmos": "ptap", "pmos": "ntap"}
 
 
 def clearance(kit):
+    """Space from the enclosed devices to the ring's tap; on a kit whose n+ takes no implant, the
+    ring's p+ implant keeps its own space to the n-channel gates."""
+    implant = 0
+    if "implant.device_space" in kit.roles:
+        implant = kit.rule("implant.enclosure") + kit.rule("implant.device_space")
     return kit.up(max(kit.rule("diff.space"), kit.rule("li1.space") if "li1.space" in kit.roles else 0,
-                      kit.rule("met1.space"), kit.rule("poly.tap_space")))
+                      kit.rule("met1.space"), kit.rule("poly.tap_space"), implant))
 
 
 def draw(canvas, kind, enclosed):

@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from hinge_cells.devices import mos
-from hinge_cells.draw import Canvas, DrawError, bounds, grow, stack
+from hinge_cells.draw import Canvas, DrawError, bounds, enlarge_to_area, grow, stack
 from hinge_cells.primitives import guardring
 from hinge_cells.route import channel
 
@@ -48,7 +48,10 @@ def landing(kit):
     cut = kit.cut_between("met1", kit.routing[0])
     side, end = (kit.rule(rule) for rule in cut.lower_enclosure["met1"])
     size = kit.rule(cut.size)
-    return kit.up(size // 2 + side), kit.up(size // 2 + end)
+    half_x, half_y = kit.up(size // 2 + side), kit.up(size // 2 + end)
+    # as the router draws it, grown to the least area
+    pad = enlarge_to_area(kit, "met1", db.Box(-half_x, -half_y, half_x, half_y), "y")
+    return half_x, max(half_y, pad.top)
 
 
 def column(canvas, geo, x):
@@ -228,7 +231,7 @@ def draw(layout, kit, circuit, group, ring, name):
 
     # implant and well over the whole strip
     diff = _region(layout, cell, kit, "diff").bbox()
-    canvas.box(kit.implants[kind], grow(diff, kit.rule("implant.enclosure")))
+    canvas.device_implant(kind, diff)
     if kind == "pmos":
         canvas.box(kit.well, grow(diff, kit.rule("well.pdiff_enclosure")))
 
