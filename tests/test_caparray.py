@@ -12,17 +12,23 @@ from hinge_cells.primitives import caparray
 KIT = kits.get("sky130")
 CELLS = {"caps_11": (2, 2), "caps_124": (1, 2, 4)}
 
-# hand estimate of a unit, from the typical sky130 MIM model (camimc, cpmimc)
-AREA_FF_PER_UM2 = 2.0
-PERIMETER_FF_PER_UM = 0.19
+# hand estimate of a unit in fF per um2 and fF per um of edge, from each kit's
+# typical MIM model (sky130 camimc and cpmimc, sg13g2 cap_carea and the CJSW of cmim_core)
+UNIT_MODEL = {"sky130": (2.0, 0.19), "sg13g2": (1.5, 0.04)}
 
 # group capacitance in fF at tt on Magic's extraction, wiring included, read from
-# `signoff extract signoff/hinge_sky130.toml caps_11 caps_124` and then
-# `signoff sim signoff/hinge_sky130.toml caps --corner tt`
-# caps bench at tt on the extracted arrays, runs/2026-12-20-hinge-sky130
+# `signoff extract signoff/hinge_KIT.toml caps_11 caps_124` and then
+# `signoff sim signoff/hinge_KIT.toml caps --corner tt`
+# caps bench at tt on the extracted arrays, runs/2026-12-20-hinge-sky130 and runs/2026-12-20-hinge-sg13g2
 EXTRACTED = {
-    "caps_11": {"t0": 448.023, "t1": 448.023},
-    "caps_124": {"t0": 225.595, "t1": 451.213, "t2": 902.439},
+    "sky130": {
+        "caps_11": {"t0": 448.023, "t1": 448.023},
+        "caps_124": {"t0": 225.595, "t1": 451.213, "t2": 902.439},
+    },
+    "sg13g2": {
+        "caps_11": {"t0": 328.32, "t1": 328.32},
+        "caps_124": {"t0": 166.14, "t1": 332.36, "t2": 664.68},
+    },
 }
 
 
@@ -74,12 +80,13 @@ def test_garbled_counts(counts, words):
         caparray.describe("C", caparray.UNIT_SIDE, counts, nets)
 
 
-@pytest.fixture(scope="module")
-def built():
+@pytest.fixture(scope="module", params=kits.KNOWN)
+def built(request):
+    kit = kits.get(request.param)
     found = {}
     for name, counts in CELLS.items():
         circuit = testcells.caps_cell(name, counts)
-        found[name] = (circuit, layout.build(circuit, KIT))
+        found[name] = (circuit, layout.build(circuit, kit), kit)
     return found
 
 
@@ -99,9 +106,9 @@ def unit_instances(built_layout):
     return found
 
 
-def plates_by_unit(built_layout):
+def plates_by_unit(built_layout, kit):
     """Each unit's dielectric polygons, by the unit instance whose box holds them."""
-    plates = region(built_layout, KIT.mim["dielectric"])
+    plates = region(built_layout, kit.mim["dielectric"], kit)
     found = {}
     for _, unit, box in unit_instances(built_layout):
         found[unit] = plates & db.Region(box)
@@ -110,9 +117,9 @@ def plates_by_unit(built_layout):
 
 @pytest.mark.parametrize("name", CELLS)
 def test_one_plate_per_unit_on_the_grid(built, name):
-    circuit, built_layout = built[name]
+    circuit, built_layout, kit = built[name]
     group = circuit.groups[0]
-    plates = [polygon.bbox() for polygon in region(built_layout, KIT.mim["dielectric"]).each()]
+    plates = [polygon.bbox() for polygon in region(built_layout, kit.mim["dielectric"], kit).each()]
     assert len(plates) == len(group.units())
     side = round(caparray.UNIT_SIDE * 1000)
     assert all(box.width() == box.height() == side for box in plates)
@@ -137,7 +144,7 @@ def test_one_plate_per_unit_on_the_grid(built, name):
 
 @pytest.mark.parametrize("name", CELLS)
 def test_every_unit_instance_has_its_properties(built, name):
-    circuit, built_layout = built[name]
+    circuit, built_layout, _ = built[name]
     group = circuit.groups[0]
     found = unit_instances(built_layout)
     assert sorted(unit for _, unit, _ in found) == sorted(group.units())
@@ -150,22 +157,22 @@ def test_every_unit_instance_has_its_properties(built, name):
 
 @pytest.mark.parametrize("name", CELLS)
 def test_on_grid(built, name):
-    _, built_layout = built[name]
+    _, built_layout, kit = built[name]
     top = built_layout.top_cell()
     for index in built_layout.layer_indexes():
         shapes = top.begin_shapes_rec(index)
         for polygon in db.Region(shapes).each():
             for point in polygon.each_point_hull():
-                assert point.x % KIT.grid_nm == 0 and point.y % KIT.grid_nm == 0
+                assert point.x % kit.grid_nm == 0 and point.y % kit.grid_nm == 0
         for text in db.Texts(top.begin_shapes_rec(index)).each():
-            assert text.trans.disp.x % KIT.grid_nm == 0 and text.trans.disp.y % KIT.grid_nm == 0
+            assert text.trans.disp.x % kit.grid_nm == 0 and text.trans.disp.y % kit.grid_nm == 0
 
 
 @pytest.mark.parametrize("name", CELLS)
 def test_plate_area_ratio_is_nominal(built, name):
-    circuit, built_layout = built[name]
-    intent = layout.match(circuit, KIT)["groups"][0]
-    plates = plates_by_unit(built_layout)
+    circuit, built_layout, kit = built[name]
+    intent = layout.match(circuit, kit)["groups"][0]
+    plates = plates_by_unit(built_layout, kit)
     area = {net: sum(plates[unit].area() for unit in units) for net, units in intent["members"].items()}
     counts = {net: len(units) for net, units in intent["members"].items()}
     reference = min(counts, key=counts.get)
@@ -175,15 +182,16 @@ def test_plate_area_ratio_is_nominal(built, name):
 
 @pytest.mark.parametrize("name", CELLS)
 def test_extracted_ratio_against_hand_estimate(built, name):
-    circuit, built_layout = built[name]
-    intent = layout.match(circuit, KIT)["groups"][0]
-    plates = plates_by_unit(built_layout)
+    circuit, built_layout, kit = built[name]
+    intent = layout.match(circuit, kit)["groups"][0]
+    plates = plates_by_unit(built_layout, kit)
+    per_area, per_edge = UNIT_MODEL[kit.name]
     hand = {}
     for net, units in intent["members"].items():
         area = sum(plates[unit].area() for unit in units) / 1e6
         perimeter = sum(plates[unit].edges().length() for unit in units) / 1e3
-        hand[net] = area * AREA_FF_PER_UM2 + perimeter * PERIMETER_FF_PER_UM
-    measured = EXTRACTED[name]
+        hand[net] = area * per_area + perimeter * per_edge
+    measured = EXTRACTED[kit.name][name]
     reference = min(hand, key=hand.get)
     for net in hand:
         # the wiring adds about a tenth to every unit, so a factor of 2 stands far outside either bound

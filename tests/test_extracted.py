@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from hinge_cells import extracted
+from hinge_cells import extracted, kits
 from hinge_cells.blocks import testcells
 
 ROOT = Path(__file__).parent.parent
@@ -61,16 +61,18 @@ def matched_nets():
     return cases
 
 
-@pytest.fixture(scope="module")
-def extraction():
+@pytest.fixture(scope="module", params=kits.KNOWN)
+def extraction(request):
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not installed")
     cells = sorted({circuit.name for circuit in testcells.matched_cells()
                     if any(group.kind == "pair" for group in circuit.groups)})
     for cell in cells:
-        if not (ROOT / "build" / "sky130" / "gds" / f"{cell}.gds").is_file():
-            pytest.fail(f"{cell} is not built: run make first")
-    subprocess.run(["signoff", "extract", "signoff/hinge_sky130.toml", *cells], cwd=ROOT, check=True,
+        if not (ROOT / "build" / request.param / "gds" / f"{cell}.gds").is_file():
+            pytest.fail(f"{cell} is not built for {request.param}: run make first")
+
+    # both kits extract into one folder, so each is read before the next runs
+    subprocess.run(["signoff", "extract", f"signoff/hinge_{request.param}.toml", *cells], cwd=ROOT, check=True,
                    capture_output=True, text=True)
     return {cell: extracted.capacitance(ROOT / "build" / "extracted" / f"{cell}.spice") for cell in cells}
 

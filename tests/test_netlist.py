@@ -40,3 +40,46 @@ def test_sg13g2_sizes_carry_the_unit():
     [cap] = testcells.mim_unit().devices
     assert netlist.device_line(nmos, kit) == "XM1 d g s b sg13_lv_nmos w=4u l=0.5u ng=2"
     assert netlist.device_line(cap, kit) == "XC1 top bot cap_cmim w=10u l=10u"
+
+
+def canonical(text, kit):
+    """Netlist text with the kit's model names, parameter names and size unit
+    replaced by the description's own words."""
+    kinds = {model: kind for kind, model in kit.models.items()}
+    names = {name.lower(): key for key, name in kit.parameters.items()}
+    lines = []
+    for line in text.splitlines()[1:]:
+        words = []
+        for word in line.split():
+            if word in kinds:
+                word = kinds[word]
+            elif "=" in word:
+                name, value = word.split("=")
+                if kit.size_unit and value.endswith(kit.size_unit):
+                    value = value.removesuffix(kit.size_unit)
+                word = f"{names[name.lower()]}={value}"
+            words.append(word)
+        lines.append(" ".join(words))
+    return lines
+
+
+@pytest.mark.parametrize("circuit", testcells.all_cells() + testcells.size_cells() + testcells.matched_cells(),
+                         ids=lambda circuit: circuit.name)
+def test_one_description_two_kits(circuit):
+    sky130, sg13g2 = kits.get("sky130"), kits.get("sg13g2")
+    first = netlist.write(circuit, sky130)
+    second = netlist.write(circuit, sg13g2)
+    assert canonical(first, sky130) == canonical(second, sg13g2)
+    assert first != second
+    models = set(sky130.models.values()) | set(sg13g2.models.values())
+    body = [set(" ".join(text.splitlines()[1:]).split()) for text in (first, second)]
+    for word in body[0] ^ body[1]:
+        name, _, value = word.partition("=")
+        assert word in models or value, word
+
+
+def test_canonical_form_sees_a_size_change():
+    circuit = testcells.pair_cell("nmos")
+    sky130, sg13g2 = kits.get("sky130"), kits.get("sg13g2")
+    changed = netlist.write(circuit, sg13g2).replace("l=0.5u", "l=0.55u", 1)
+    assert canonical(netlist.write(circuit, sky130), sky130) != canonical(changed, sg13g2)

@@ -105,10 +105,11 @@ def test_row_refuses_an_odd_finger_count():
         layout.build(circuit, KIT)
 
 
-@pytest.fixture(scope="module")
-def drawn():
+@pytest.fixture(scope="module", params=kits.KNOWN)
+def drawn(request):
+    kit = kits.get(request.param)
     cells = [testcells.pair_cell("nmos"), testcells.pair_cell("pmos"), testcells.mirror_cell("nmos")]
-    return {circuit.name: (circuit, layout.build(circuit, KIT)) for circuit in cells}
+    return kit, {circuit.name: (circuit, layout.build(circuit, kit)) for circuit in cells}
 
 
 def unit_places(built):
@@ -127,7 +128,8 @@ def unit_places(built):
 
 @pytest.mark.parametrize("name", ["pair_nmos", "pair_pmos", "mirror_nmos_14"])
 def test_drawn_members_share_the_centroid(drawn, name):
-    circuit, built = drawn[name]
+    _, cells = drawn
+    circuit, built = cells[name]
     places = unit_places(built)
     group = circuit.groups[0]
     members = [f"{group.name}:{net}" for net in group.members]
@@ -145,10 +147,15 @@ def test_drawn_members_share_the_centroid(drawn, name):
 
 @pytest.mark.parametrize("name", ["pair_nmos", "mirror_nmos_14"])
 def test_one_diffusion_strip_in_a_closed_ring(drawn, name):
-    _, built = drawn[name]
+    kit, cells = drawn
+    _, built = cells[name]
     top = built.top_cell()
-    diff = db.Region(top.begin_shapes_rec(built.layer(*KIT.layer("diff")))).merged()
-    tap = db.Region(top.begin_shapes_rec(built.layer(*KIT.layer("tap")))).merged()
+    diff = db.Region(top.begin_shapes_rec(built.layer(*kit.layer("diff")))).merged()
+    tap = db.Region(top.begin_shapes_rec(built.layer(*kit.layer("tap")))).merged()
+    if kit.layer("tap") == kit.layer("diff"):
+        # one layer for both, so the ring is the piece with a hole
+        tap = db.Region([polygon for polygon in diff.each() if polygon.holes()])
+        diff = diff - tap
     assert diff.count() == 1
     assert tap.count() == 1
     ring = next(tap.each())
@@ -157,7 +164,8 @@ def test_one_diffusion_strip_in_a_closed_ring(drawn, name):
 
 
 def test_match_file(drawn):
-    circuit, _ = drawn["mirror_nmos_14"]
+    _, cells = drawn
+    circuit, _ = cells["mirror_nmos_14"]
     text = layout.match_text(circuit, KIT)
     first = text.splitlines()[0]
     assert "generated" in first and "hinge_cells.layout" in first
