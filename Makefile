@@ -17,9 +17,13 @@ signoff: all
 $(addprefix signoff-,$(CONFIGS)): signoff-%:
 	signoff run signoff/$*.toml
 
-# the pair's Monte Carlo sigma against the kit's matching coefficients
+# the pair's Monte Carlo sigma against each kit's matching coefficients, every kit even when one fails
 crosscheck:
-	$(PYTHON) -m hinge_cells.pelgrom build/signoff/hinge_sky130/report.json --extracted
+	status=0; \
+	for kit in $(KITS); do \
+		$(PYTHON) -m hinge_cells.pelgrom build/signoff/hinge_$$kit/report.json --extracted --kit $$kit || status=1; \
+	done; \
+	exit $$status
 
 check: all
 	status=0; \

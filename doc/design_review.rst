@@ -316,3 +316,75 @@ first and second moments), in the dummies staying off with the body on vss
 or vdd anywhere in the input range, or in their leakage (two SG13G2 NMOS
 dummies take about 20 nA from the common source at ff 85 C, which is common
 mode).
+
+Port of the primitives to SG13G2
+--------------------------------
+
+The first build of every test cell on SG13G2 from the SKY130 drawers was run
+through signoff's drc with the kit's maximal deck. The rows below are its
+failures, each a rule that the SKY130 drawers had not met, and the change that
+cleared it. After the changes the run passed drc, lvs and pex on all 21 cells
+(runs/2026-12-20-hinge-sg13g2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 32 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The kit names no implant for n+ diffusion (nSD is derived from the
+       absence of pSD), so the drawers asked for a layer the kit lacks and
+       the build stopped.
+     - Blocks every cell.
+     - A kind whose implant the kit leaves empty gets no implant shape.
+     - drc and lvs of ``hinge_sg13g2``.
+   * - 12
+     - PMOS gates reached the strip's top and bottom edges with 0.18 um of
+       pSD beyond them, against 0.30 um (pSD.i), on every PMOS cell.
+     - Blocks every PMOS.
+     - The implant of a MOS strip reaches the kit's gate enclosure past the
+       strip's ends and its usual enclosure at the sides.
+     - drc of ``hinge_sg13g2`` (``pmos_*``, ``pair_pmos``).
+   * - 13
+     - The p+ ring around NMOS devices put its pSD 0.03 um from the n+
+       diffusion (pSD.d, 0.18 um) and within 0.30 um of NMOS gates (pSD.j).
+     - Blocks every NMOS.
+     - The ring's clearance includes the implant's enclosure of the tap plus
+       pSD.j on a kit that names that space.
+     - drc of ``hinge_sg13g2`` (``nmos_*``, ``pair_nmos``, ``mirror_nmos_14``).
+   * - 14
+     - Source and drain straps two Metal1 widths wide (0.32 um) kept 0.18 um
+       from the contact columns over more than 1 um, against 0.22 um for lines
+       over 0.30 um wide (M1.e).
+     - Blocks cells with long straps.
+     - The straps keep the kit's wide-metal space.
+     - drc of ``hinge_sg13g2``, and the ``spacing_cut`` fault, which now
+       moves the straps 80 nm closer and fails drc on both kits.
+   * - 15
+     - The router grows a via landing pad to the least Metal1 area (M1.d),
+       which the row did not know when it placed the gate bar, so the grown
+       pad came 0.11 um from the source columns (M1.b).
+     - Blocks the rows.
+     - The row places its pads at the size that the router draws.
+     - drc of ``pair_nmos``, ``pair_pmos`` and ``mirror_nmos_14``.
+   * - 16
+     - The array's TopMetal1 plane left strips of 1.53 um between the plate
+       openings and the stub bands (TM1.a, 1.64 um), and the Metal5 column
+       plates, over 10 um wide, kept 0.42 um where 0.60 um is needed (M5.f).
+     - Blocks the arrays.
+     - The array takes each plate metal's wide-metal space from the kit and
+       widens its margins so that every plane strip keeps the top metal's
+       width.
+     - drc of ``caps_11`` and ``caps_124``, and the caps bench after
+       extraction.
+   * - 17
+     - A 1 um x 1 um MIM is under SG13G2's least MIM (1.145 um a side from
+       MIM.f), so the SKY130 size cell had no twin.
+     - Minor.
+     - The smallest MIM size cell is 1.15 um square on both kits, so one
+       description serves both.
+     - ``test_one_description_two_kits`` and ``test_sg13g2_mim_least_side``.

@@ -19,15 +19,16 @@ number of fingers, with a source column at both ends, so that neighbouring
 units share a source column. The drain columns sit inside the units. A dummy
 of one finger closes the row at each end. Its inner terminal is the row's
 source column, and its gate and outer column are tied to the guard-ring net,
-so it is off and its gate is tied to its source. The tie runs on li1 above
-the strip, so that no dummy poly lies beside the gate bars of the units.
+so it is off and its gate is tied to its source. The tie runs on the first
+conductor above the strip (li1 on SKY130, Metal1 on SG13G2), so that no dummy
+poly lies beside the gate bars of the units.
 
 The fingers of a unit are joined by a contacted poly bar below the strip. The
 row sits in a closed guard ring (p+ tap for NMOS, n+ tap in an n-well for
 PMOS), and two routing channels lie outside the ring. The channel above takes
 every column (drains and sources), the channel below takes the gate bar of
-every unit. The port labels are on the channels' met3 trunks and, for the
-body, on the ring's met1.
+every unit. The port labels are on the channels' horizontal trunks (met3,
+Metal3) and, for the body, on the ring's metal 1.
 
 The source column at each end of the row carries one finger's current, while
 every inner source column carries two, so the end fingers see less source
@@ -95,15 +96,20 @@ top plate tied to the bottom plate. The units are 10 um x 10 um MIM
 capacitors. The test cells are ``caps_11`` (two units a group, cross-quad)
 and ``caps_124`` (one, two and four units).
 
-Each active unit has a met4 stub to a met3 track of its own in the channel to
+Each active unit has a stub on the top-plate metal (met4, TopMetal1) to a
+track of its own on the bottom-plate metal (met3, Metal5) in the channel to
 the right of its column. The track runs from the stub to the top of the array
 between bottom-plate shields, so a group's track length is its unit count
-times the length at its centroid row, which all groups share. A met4 plane on
-the bottom-plate net surrounds every plate and covers the channels, open only
-along the stubs, so every active unit has the same surroundings. The tracks
-join 8 um above the array, out of Magic's coupling range of the bottom plate.
-The wiring adds 19.55 fF of capacitance to the bottom plate for every unit
-(runs/2026-12-20-hinge-sky130).
+times the length at its centroid row, which all groups share. A plane of
+top-plate metal on the bottom-plate net surrounds every plate and covers the
+channels, open only along the stubs, so every active unit has the same
+surroundings. The tracks join 8 um above the array, out of Magic's coupling
+range of the bottom plate. On SG13G2 the plane keeps TopMetal1's width and
+space of 1.64 um beside every opening, so the column pitch of an array with
+one track a column is 19.4 um against 13.0 um on SKY130, and the row pitch
+15.3 um against 12.0 um. The wiring adds 19.55 fF of capacitance to the
+bottom plate for every unit on SKY130 and 12.6 fF to 14.6 fF on SG13G2
+(runs/2026-12-20-hinge-sky130, runs/2026-12-20-hinge-sg13g2).
 
 Channel router
 --------------
@@ -144,46 +150,56 @@ reads the geometry from the GDS and only the intent from this file.
 Results
 -------
 
-Measured after extraction in runs/2026-12-20-hinge-sky130, at the five corners
-of the limits file (worst corner shown).
+Measured after extraction at the five corners of each kit's limits file, the
+worst corner shown (runs/2026-12-20-hinge-sky130, runs/2026-12-20-hinge-sg13g2).
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - Worst
-     - Corner
+     - SKY130 worst
+     - SG13G2 worst
    * - pair offset (NMOS and PMOS)
      - 100 uV
-     - 0.0031 uV
-     - ff 85 C
+     - 0.0031 uV (ff 85 C)
+     - 0.0141 uV (ff 85 C)
    * - mirror ratio error (1:4)
      - 0.5 %
-     - 0.026 %
-     - ff -40 C
+     - 0.026 % (ff -40 C)
+     - 0.0074 % (ff -40 C)
    * - capacitor ratio error (1:1, 1:2:4)
      - 0.5 %
-     - 0.0073 %
-     - ff 85 C
-   * - pair offset sigma, 20 samples (stretch)
+     - 0.0073 % (ff 85 C)
+     - 0.025 % (ff 85 C)
+   * - pair offset sigma, 20 samples at tt (stretch)
      - none
      - 3.83 mV
-     - tt
+     - 3.25 mV
 
-The Monte Carlo sigma is 1.07 times the estimate of 3.57 mV from the kit's
-mismatch coefficients (``hinge_cells.pelgrom``), which ``make check`` holds
-within 0.65 to 1.35. The two nets of each matched pair differ by less than
-0.1 % in extracted wiring capacitance (``tests/test_extracted.py``, limit 1 %).
-The capacitance that the caps bench measures on the extracted arrays at tt is
-1.08 to 1.09 times the area and perimeter estimate of 207.6 fF a unit
-(runs/2026-12-20-hinge-sky130), and ``tests/test_caparray.py`` holds those
-recorded figures against that estimate.
+``make check`` holds each kit's Monte Carlo sigma against the estimate from
+the kit's mismatch coefficients (``hinge_cells.pelgrom``) within 0.65 to 1.35
+of it. The ratio is 1.07 on SKY130 (estimate 3.57 mV) and 1.18 on SG13G2
+(estimate 2.76 mV). A 20-sample sigma scatters by about 16 %, and 200
+samples of the SG13G2 bench, run once outside CI, gave 2.78 mV
+(runs/2026-12-20-hinge-sg13g2). On SG13G2 the
+model divides the threshold coefficient by the root of m times the total
+width times the length, so fingers and parallel units of the same area give
+the same estimate.
+
+The two nets of each matched pair differ by less than 0.1 % in extracted
+wiring capacitance on SKY130 and by less than 0.002 % on SG13G2
+(``tests/test_extracted.py``, limit 1 %). The capacitance that the caps bench
+measures on the extracted arrays at tt is 1.08 to 1.09 times the area and
+perimeter estimate of 207.6 fF a unit on SKY130, and 1.08 to 1.10 times
+151.6 fF on SG13G2. ``tests/test_caparray.py`` holds those recorded figures
+against the estimates.
 
 The schematic netlists give no systematic offset or ratio error, because their
 units are identical, so these rows mean something on the extracted netlists
-only. The mismatch of the SKY130 models is a threshold shift of each device
-and is run at tt only.
+only. The mismatch of both kits' models is mainly a threshold shift of each
+device and is run at tt only. SG13G2 adds a mobility term and small width and
+length draws, which give under 0.5 % of its sigma.
 
 Limits
 ------
@@ -191,5 +207,4 @@ Limits
 Two-row pair patterns (ABBA over BAAB) are not drawn. The columns of the two
 rows would meet in one channel with the two drain nets crossing at every
 column, which no dogleg resolves, and the one-row ABBABAAB already puts each
-side at one end. The SG13G2 arrays and rows are drawn by the same code but
-have not been through DRC, LVS or extraction.
+side at one end.

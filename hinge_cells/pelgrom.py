@@ -37,14 +37,20 @@ class Matching:
         return self.coefficient * self.scale(w, l) / math.sqrt(w * l)
 
 
-# coefficients from combined/continuous/models_global.spice. the delvto
-# expressions in models_fet.spice scale the nfet's mismatch with its
-# geometry, not the pfet's
 MATCHING = {
+    # coefficients from combined/continuous/models_global.spice. the delvto
+    # expressions in models_fet.spice scale the nfet's mismatch with its
+    # geometry, not the pfet's
     "sky130": {
         "nmos": Matching("sky130_fd_pr__nfet_01v8", 3.356e-3,
                          (0.008 * 8, 0.992), (0.035 * 7, 0.965), (0.001 * 56, 0.999)),
         "pmos": Matching("sky130_fd_pr__pfet_01v8", 5.856e-3),
+    },
+    # coefficients from sg13g2_moslv_mismatch.lib. sg13g2_moslv_mod_mismatch.lib
+    # divides them by sqrt(m * w * l) for both devices, w over all ng fingers
+    "sg13g2": {
+        "nmos": Matching("sg13_lv_nmos", 3.9e-3),
+        "pmos": Matching("sg13_lv_pmos", 2.2e-3),
     },
 }
 
@@ -98,8 +104,8 @@ def pair_geometry(circuit):
         raise PelgromError(f"{circuit.name}: the pair's two sides must hold the same number of identical units")
     kind, w, l, fingers, multiplier = shapes.pop()
 
-    # the kit's mismatch term reads its own mult parameter, not the netlist's m, so an m > 1 unit
-    # gets one draw for all its copies and the estimate would not hold
+    # sky130's mismatch term reads its own mult parameter, not the netlist's m, so there an m > 1
+    # unit gets one draw for all its copies and the estimate would not hold
     if multiplier != 1:
         raise PelgromError(f"{circuit.name}: units with a multiplier of {multiplier} are not covered")
     return {"kind": kind, "w": w, "l": l, "fingers": fingers, "units": len(sides[0])}

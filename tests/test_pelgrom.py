@@ -12,7 +12,15 @@ from hinge_cells.circuit import Circuit, Device, Row
 from hinge_cells.primitives import pair
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "")
-MODELS = Path(PDK_ROOT, "sky130A/libs.tech/combined/continuous") if PDK_ROOT else None
+SKY130_MODELS = "sky130A/libs.tech/combined/continuous"
+SG13G2_MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
+
+
+def kit_text(folder, name):
+    assert PDK_ROOT, "PDK_ROOT is not set"
+    path = Path(PDK_ROOT, folder, name)
+    assert path.is_file(), f"{path} is missing"
+    return path.read_text()
 
 
 def test_hand_worked_nmos_pair():
@@ -31,6 +39,15 @@ def test_hand_worked_extracted_fingers():
     # one device a finger: scale = (0.064 / 0.5 + 0.992) (0.245 / 2 + 0.965) (0.056 / 1 + 0.999) = 1.284990,
     # device = 3.356 mV x 1.284990 / sqrt(2 x 0.5), offset = device x sqrt(2 / 4)
     assert pelgrom.offset_sigma_mv("nmos", 2.0, 0.5, 1, 4) == pytest.approx(3.04935, rel=1e-5)
+
+
+def test_hand_worked_sg13g2_pairs():
+    # no geometry scale: 3.9 mV / sqrt(2 x 0.5) x sqrt(2 / 4) = 2.757716 mV,
+    # and one device a finger gives 3.9 mV / sqrt(1 x 0.5) x sqrt(2 / 8), the same
+    assert pelgrom.offset_sigma_mv("nmos", 1.0, 0.5, 2, 4, kit="sg13g2") == pytest.approx(2.757716, rel=1e-6)
+    assert pelgrom.offset_sigma_mv("nmos", 1.0, 0.5, 1, 8, kit="sg13g2") == pytest.approx(2.757716, rel=1e-6)
+    # 2.2 mV / sqrt(0.5) x sqrt(2 / 8)
+    assert pelgrom.offset_sigma_mv("pmos", 1.0, 0.5, 1, 8, kit="sg13g2") == pytest.approx(1.555635, rel=1e-6)
 
 
 def test_four_times_the_units_halve_the_sigma():
@@ -81,9 +98,11 @@ def test_garbled_geometry_fails(arguments, message):
         pelgrom.offset_sigma_mv(*arguments)
 
 
-def test_unknown_kit_fails():
-    with pytest.raises(pelgrom.PelgromError, match="kit 'sg13g2'"):
-        pelgrom.offset_sigma_mv("nmos", 2.0, 0.5, 2, 2, kit="sg13g2")
+def test_unknown_kit_fails(capsys):
+    with pytest.raises(pelgrom.PelgromError, match="kit 'nokit', only for sky130 and sg13g2"):
+        pelgrom.offset_sigma_mv("nmos", 2.0, 0.5, 2, 2, kit="nokit")
+    assert pelgrom.main(["3.25", "--extracted", "--kit", "nokit"]) == 2
+    assert "kit 'nokit'" in capsys.readouterr().err
 
 
 def test_uneven_or_multiplied_pair_fails():
@@ -113,14 +132,21 @@ def test_command_line(capsys):
     assert "not '3.1x'" in capsys.readouterr().err
 
 
-@pytest.mark.skipif(MODELS is None or not MODELS.is_dir(), reason="no SKY130 continuous models under $PDK_ROOT")
+def test_sg13g2_command_line(capsys):
+    # the estimate is 2.757716 mV, so 1.7953 and 3.7202 mV are just inside, 1.7898 and 3.7257 mV just outside
+    assert pelgrom.main(["3.25", "--extracted", "--kit", "sg13g2"]) == 0
+    assert "estimate 2.758 mV, ratio 1.179" in capsys.readouterr().out
+    for measured, status in (("1.7898", 1), ("1.7953", 0), ("3.7202", 0), ("3.7257", 1)):
+        assert pelgrom.main([measured, "--extracted", "--kit", "sg13g2"]) == status, measured
+
+
 def test_constants_follow_the_kit():
-    constants = (MODELS / "models_global.spice").read_text()
+    constants = kit_text(SKY130_MODELS, "models_global.spice")
     for device in pelgrom.MATCHING["sky130"].values():
         found = re.search(rf"sw_mm_vth0_{device.model} = ([0-9.eE+-]+)", constants)
         assert found and float(found.group(1)) == device.coefficient, device.model
 
-    models = (MODELS / "models_fet.spice").read_text()
+    models = kit_text(SKY130_MODELS, "models_fet.spice")
     nmos = pelgrom.MATCHING["sky130"]["nmos"]
     block = models.split(f".subckt  {nmos.model}  d g s b")[1]
     scale = re.search(r"delvto = \{swx_vth\*(.+)\}", block).group(1)
@@ -134,6 +160,32 @@ def test_constants_follow_the_kit():
     assert delvto.endswith(f"+sw_mm_vth0_{pmos.model}*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)")
 
 
+def test_sg13g2_constants_follow_the_kit():
+    # the corner that a Monte Carlo run loads
+    corners = kit_text(SG13G2_MODELS, "cornerMOSlv.lib")
+    typical = corners.split(".LIB mos_tt_mismatch\n")[1].split(".ENDL mos_tt_mismatch")[0]
+    includes = re.findall(r"^ *\.include (\S+)$", typical, re.M)
+    assert includes == ["sg13g2_moslv_mismatch.lib", "sg13g2_moslv_mod_mismatch.lib"]
+
+    constants = kit_text(SG13G2_MODELS, "sg13g2_moslv_mismatch.lib")
+    models = kit_text(SG13G2_MODELS, "sg13g2_moslv_mod_mismatch.lib")
+    for kind, device in pelgrom.MATCHING["sg13g2"].items():
+        name = f"sg13g2_lv_{kind}_delvto_mm"
+        found = re.findall(rf"^\.param {name} += ([0-9.eE+-]+)$", constants, re.M)
+        assert len(found) == 1 and float(found[0]) == device.coefficient, name
+
+        # every branch of the subcircuit draws delvto the same way, with w and l in metres
+        block = models.split(f".subckt {device.model} d g s b\n")[1].split(".ends")[0]
+        draws = re.findall(r"\bdelvto=(.*)", block)
+        assert len(draws) == 6 and len(set(draws)) == 1, device.model
+        sigma = re.fullmatch(r"'agauss\(0, (.+), \(mm_ok != 1 \? 0 : 1\)\)'", draws[0].strip()).group(1)
+        assert sigma == f"{name}/sqrt(m*l*w*1e12)"
+        for w, l, m in ((4.0, 0.5, 1), (0.15, 0.13, 1), (10.0, 2.0, 1), (1.0, 0.5, 4)):
+            drawn = eval(sigma, {"__builtins__": {}, "sqrt": math.sqrt, name: device.coefficient,
+                                 "w": w * 1e-6, "l": l * 1e-6, "m": m})
+            assert drawn == pytest.approx(device.device_sigma(m * w, l), rel=1e-12)
+
+
 def test_sigma_from_a_report(tmp_path, capsys):
     report = tmp_path / "report.json"
     report.write_text(json.dumps({"figures": {"spec.pair_offset_sigma": 3.8336}}))
@@ -142,6 +194,11 @@ def test_sigma_from_a_report(tmp_path, capsys):
     assert "ratio 1.073" in capsys.readouterr().out
     report.write_text(json.dumps({"figures": {"spec.pair_offset_sigma": 7.5}}))
     assert pelgrom.main([str(report), "--extracted"]) == 1
+    report.write_text(json.dumps({"figures": {"spec.pair_offset_sigma": 3.2458}}))
+    assert pelgrom.main([str(report), "--extracted", "--kit", "sg13g2"]) == 0
+    assert "ratio 1.177" in capsys.readouterr().out
+    assert pelgrom.main([str(report), "--extracted", "--kit", "sky130"]) == 0
+    assert "ratio 0.908" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("text, words", [

@@ -17,15 +17,15 @@ The project needs these tools on the machine: `signoff`, Magic, Netgen, ngspice 
 
 ## Cells
 
-The library draws these devices. SKY130 geometry is drawn by the project's own code, because the kit's KLayout PCells do not load.
+The library draws these devices on both kits with its own code from each kit's rule table. The SKY130 KLayout PCells do not load, and SG13G2 is drawn the same way so that units can share diffusion. No kit PCell is used, including SG13G2's `cmim`, since the drawn `cap_cmim` units pass the kit's maximal DRC deck and LVS.
 
-| device | SKY130 model | drawer | pins |
-|---|---|---|---|
-| unit MOS | `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8` | `hinge_cells.devices.mos` | d g s (body through the ring) |
-| MIM unit | `sky130_fd_pr__cap_mim_m3_1` | `hinge_cells.devices.mim` | top (met4 through via3), bot (met3) |
-| guard ring | p+ tap in the substrate, n+ tap in an n-well | `hinge_cells.primitives.guardring` | the body net |
+| device | SKY130 model | SG13G2 model | drawer | pins |
+|---|---|---|---|---|
+| unit MOS | `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8` | `sg13_lv_nmos`, `sg13_lv_pmos` | `hinge_cells.devices.mos` | d g s (body through the ring) |
+| MIM unit | `sky130_fd_pr__cap_mim_m3_1` | `cap_cmim` | `hinge_cells.devices.mim` | top (met4 through via3 on SKY130, TopMetal1 through Vmim on SG13G2), bot (met3, Metal5) |
+| guard ring | p+ tap in the substrate, n+ tap in an n-well | the same | `hinge_cells.primitives.guardring` | the body net |
 
-A unit MOS has its fingers on one diffusion strip. The sources are strapped on metal 1 above the strip, the drains below it, and the gates are joined by a contacted poly bar below the drain strap. The finger width `w` is that of one finger, and the netlist gives the total width with `nf` set to the finger count.
+A unit MOS has its fingers on one diffusion strip. The sources are strapped on metal 1 above the strip, the drains below it, and the gates are joined by a contacted poly bar below the drain strap. The finger width `w` is that of one finger, and the netlist gives the total width with the finger count (`nf` on SKY130, `ng` on SG13G2). SG13G2 sizes carry the unit `u`, SKY130 sizes are in um without one.
 
 The matched primitives are built from these devices and described in `doc/primitives.rst`.
 
@@ -36,7 +36,7 @@ The matched primitives are built from these devices and described in `doc/primit
 | unit-capacitor array | `hinge_cells.primitives.caparray` | t0..tn bot |
 | channel router | `hinge_cells.route.channel` | none |
 
-The signed-off test cells are `nmos_ring` and `pmos_ring` (w 2 um, l 0.5 um, 2 fingers, each in its guard ring), `mim_unit` (10 um by 10 um), a set of size cells at the edges of the drawers' range, the pairs `pair_nmos` and `pair_pmos`, the 1:4 mirror `mirror_nmos_14` and the arrays `caps_11` and `caps_124` (`hinge_cells.blocks.testcells`). Their configuration is `signoff/hinge_sky130.toml`, with the benches in `benches/hinge/`. Every cell with a match group also gets a match file beside its GDS.
+The signed-off test cells are `nmos_ring` and `pmos_ring` (w 2 um, l 0.5 um, 2 fingers, each in its guard ring), `mim_unit` (10 um by 10 um), a set of size cells at the edges of the drawers' range, the pairs `pair_nmos` and `pair_pmos`, the 1:4 mirror `mirror_nmos_14` and the arrays `caps_11` and `caps_124` (`hinge_cells.blocks.testcells`). The same cells are built for both kits from one description each, and their configurations are `signoff/hinge_sky130.toml` and `signoff/hinge_sg13g2.toml`, with the benches in `benches/hinge/`. The smallest MIM size cell is 1.15 um square, the least size that both kits allow. Every cell with a match group also gets a match file beside its GDS.
 
 ## Layout of the repository
 
