@@ -105,9 +105,9 @@ top-plate metal on the bottom-plate net surrounds every plate and covers the
 channels, open only along the stubs, so every active unit has the same
 surroundings. The tracks join 8 um above the array, out of Magic's coupling
 range of the bottom plate. On SG13G2 the plane keeps TopMetal1's width and
-space of 1.64 um beside every opening, so the column pitch of an array with
-one track a column is 19.4 um against 13.0 um on SKY130, and the row pitch
-15.3 um against 12.0 um. The wiring adds 19.55 fF of capacitance to the
+space of 1.64 um beside every opening, so the column pitch of ``caps_11`` is
+21.42 um against 14.82 um on SKY130, and its row pitch 15.26 um against
+12.00 um (runs/2026-12-20-hinge-sg13g2). The wiring adds 19.55 fF of capacitance to the
 bottom plate for every unit on SKY130 and 12.6 fF to 14.6 fF on SG13G2
 (runs/2026-12-20-hinge-sky130, runs/2026-12-20-hinge-sg13g2).
 

@@ -72,10 +72,10 @@ def test_one_description_two_kits(circuit):
     assert canonical(first, sky130) == canonical(second, sg13g2)
     assert first != second
     models = set(sky130.models.values()) | set(sg13g2.models.values())
+    names = {name.lower() for kit in (sky130, sg13g2) for name in kit.parameters.values()}
     body = [set(" ".join(text.splitlines()[1:]).split()) for text in (first, second)]
     for word in body[0] ^ body[1]:
-        name, _, value = word.partition("=")
-        assert word in models or value, word
+        assert word in models or word.split("=")[0].lower() in names, word
 
 
 def test_canonical_form_sees_a_size_change():

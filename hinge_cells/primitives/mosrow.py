@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from hinge_cells.devices import mos
-from hinge_cells.draw import Canvas, DrawError, bounds, enlarge_to_area, grow, stack
+from hinge_cells.draw import Canvas, DrawError, bounds, grow, stack
 from hinge_cells.primitives import guardring
 from hinge_cells.route import channel
 
@@ -44,14 +44,9 @@ def geometry(kit, w, l):
 
 
 def landing(kit):
-    """Half sizes (x, y) of the met1 pad under the via to the vertical routing layer."""
-    cut = kit.cut_between("met1", kit.routing[0])
-    side, end = (kit.rule(rule) for rule in cut.lower_enclosure["met1"])
-    size = kit.rule(cut.size)
-    half_x, half_y = kit.up(size // 2 + side), kit.up(size // 2 + end)
-    # as the router draws it, grown to the least area
-    pad = enlarge_to_area(kit, "met1", db.Box(-half_x, -half_y, half_x, half_y), "y")
-    return half_x, max(half_y, pad.top)
+    """Half sizes (x, y) of the met1 pad under the via to the vertical routing layer, as the router draws it."""
+    pad = channel.sizes(kit).pad
+    return pad.right, pad.top
 
 
 def column(canvas, geo, x):

@@ -47,6 +47,13 @@ Extracted wiring capacitance between each top-plate net and the bottom plate (C 
 | caps_11 (2, 2 units) | 25.125 fF | 25.125 fF | | 12.56 fF |
 | caps_124 (1, 2, 4 units) | 14.542 fF | 29.160 fF | 58.279 fF | 14.54 to 14.58 fF |
 
+Plate pitches read from the built GDS of both kits (MIM layer, 10 um units), which set the arrays' size:
+
+| cell | SKY130 column / row pitch (um) | SG13G2 column / row pitch (um) |
+|---|---|---|
+| caps_11 | 14.82 / 12.00 | 21.42 / 15.26 |
+| caps_124 | 16.64 / 12.00 | 23.44 / 15.26 |
+
 The caps bench echoes each group's capacitance to the bottom plate on the extracted arrays (from `build/signoff/hinge_sg13g2/spec/caps/<corner>/run.log`). The tt figures are the ones that `tests/test_caparray.py` holds against the area and perimeter estimate of 151.6 fF a unit (1.5 fF/um2 and 0.04 fF/um of edge on 10 um x 10 um, from `cap_cmim`), which they exceed by 9.6 % (caps_124 t0) to 8.3 % (caps_11, two units).
 
 | corner | caps_11 t0 / t1 (fF) | caps_124 t0 / t1 / t2 (fF) |
