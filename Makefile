@@ -2,7 +2,7 @@ PYTHON ?= $(firstword $(wildcard .venv/bin/python) python3)
 KITS = sky130 sg13g2
 CONFIGS = $(patsubst signoff/%.toml,%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
-.PHONY: all check test signoff crosscheck lock $(addprefix signoff-,$(CONFIGS))
+.PHONY: all check test signoff crosscheck layoutcheck lock $(addprefix signoff-,$(CONFIGS))
 
 all:
 	for kit in $(KITS); do $(PYTHON) -m hinge_cells.build --kit $$kit || exit 1; done
@@ -25,9 +25,20 @@ crosscheck:
 	done; \
 	exit $$status
 
+# centroids, dummies and guard rings of every built cell with a match file, on every kit
+layoutcheck:
+	status=0; \
+	for kit in $(KITS); do \
+		for match in build/$$kit/gds/*.match.json; do \
+			$(PYTHON) -m hinge_cells.layoutcheck $${match%.match.json}.gds $$match || status=1; \
+		done; \
+	done; \
+	exit $$status
+
 check: all
 	status=0; \
 	$(PYTHON) -m pytest -q || status=1; \
+	$(MAKE) layoutcheck || status=1; \
 	$(MAKE) signoff || status=1; \
 	$(MAKE) crosscheck || status=1; \
 	echo "pending rows:"; cat signoff/pending; \

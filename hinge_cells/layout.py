@@ -78,7 +78,8 @@ def match(circuit, kit):
         names = [item for item in row.items if circuit.group(item) is not None]
         for name in names:
             group = circuit.group(name)
-            groups.append({"name": group.name, "kind": group.kind, "key": group.key,
+            device = circuit.device(group.units()[0]).kind
+            groups.append({"name": group.name, "kind": group.kind, "key": group.key, "device": device,
                            "members": {net: list(units) for net, units in group.members.items()},
                            "dummies": list(group.dummies), "pattern": list(group.pattern)})
         if row.ring and names:

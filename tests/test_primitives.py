@@ -172,6 +172,7 @@ def test_match_file(drawn):
     intent = json.loads(text)
     [group] = intent["groups"]
     assert group["key"] == "d"
+    assert group["device"] == "nmos"
     assert group["members"] == {"d0": ["MA1"], "d1": ["MB1", "MB2", "MB3", "MB4"]}
     assert group["dummies"] == ["MX1", "MX2"]
     assert intent["rings"] == [{"net": "b", "kind": "ptap", "encloses": ["M"]}]
