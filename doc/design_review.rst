@@ -100,8 +100,10 @@ fault, and none of them has been run.
        for a pair, the drain for a mirror, the top plate for a capacitor
        group). MIM units are found from the capacitor layer, and centroids
        are weighted by unit area.
-     - Layout-check tests on a pair, a 1:4 mirror and a 1:2:4 array, each
-       clean and with one unit moved. Not run yet.
+     - ``test_clean_cell_passes``, ``test_unit_moved_to_the_limit_passes``
+       and ``test_unit_moved_past_the_limit_fails`` on the pair, the 1:4
+       mirror and the 1:2:4 array of both kits, which form each member by its
+       key terminal, and ``test_mirror_centroids_by_hand``.
    * - 8
      - The oscillator was centred on 10 MHz without its delay and
        parasitics. A 2 C Vth / I of 100 ns, plus 2 t_d of 4 ns and 5 fF of
@@ -221,9 +223,9 @@ run. Case 2 rests on arithmetic alone.
      - For capacitor groups the check requires a dummy unit at every grid
        position around the matched units, on all four sides, taken from the
        drawn shapes.
-     - Not built yet.
-     - Layout-check test case of the 1:2:4 array with its top dummy row
-       removed. Not run yet.
+     - Built.
+     - ``test_array_without_its_top_dummy_row_fails`` on both kits, with the
+       row removed from the layout and from the match file.
 
 Review of the matched rows
 --------------------------
@@ -298,8 +300,8 @@ shown are below, numbered on from the second review's cases.
      - The patch reorders the row instead (ABBABAAB to ABBABABA), which moves
        side A's centroid half a unit pitch from side B's and keeps the row
        whole and clean. The test matches the centroid failure in the report.
-     - The ``pair_off_centroid`` fault of the layout-check issue. Not built
-       yet.
+     - The ``pair_off_centroid`` fault of both configurations, caught as a
+       centroid failure (runs/2026-12-20-layoutcheck).
    * - 10
      - Four units a side of 1 um x 0.5 um on CH give 4 um2 a device, against
        at most 2 um2 on SG13G2. The gate current at ff 85 C rises by about

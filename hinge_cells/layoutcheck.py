@@ -131,12 +131,12 @@ def read_group(path, group, names):
     if not isinstance(name, str) or not name or name in names:
         raise InputError(f"match file {path}: group name {name!r} is empty, not text or used twice")
     names.add(name)
-    if group["kind"] not in KEYS:
+    if not isinstance(group["kind"], str) or group["kind"] not in KEYS:
         raise InputError(f"match file {path}: group {name} has unknown kind {group['kind']!r}")
     if group["key"] != KEYS[group["kind"]]:
         raise InputError(f"match file {path}: a {group['kind']} group is keyed by {KEYS[group['kind']]},"
                          f" not {group['key']!r}")
-    if group["device"] not in DEVICES[group["kind"]]:
+    if not isinstance(group["device"], str) or group["device"] not in DEVICES[group["kind"]]:
         raise InputError(f"match file {path}: a {group['kind']} group can't be made of {group['device']!r} units")
     members = group["members"]
     if not isinstance(members, dict) or len(members) < 2:
@@ -151,14 +151,14 @@ def read_group(path, group, names):
 def read_ring(path, ring, names):
     if not isinstance(ring, dict) or set(ring) != RING_FIELDS:
         raise InputError(f"match file {path}: a ring must have exactly {', '.join(sorted(RING_FIELDS))}")
-    if ring["kind"] not in RING_KINDS:
+    if not isinstance(ring["kind"], str) or ring["kind"] not in RING_KINDS:
         raise InputError(f"match file {path}: ring kind {ring['kind']!r} is neither {' nor '.join(RING_KINDS)}")
     if not isinstance(ring["net"], str) or not ring["net"]:
         raise InputError(f"match file {path}: a ring needs a net")
     enclosed = ring["encloses"]
     if not isinstance(enclosed, list) or not enclosed:
         raise InputError(f"match file {path}: ring {ring['net']} encloses nothing")
-    unknown = [name for name in enclosed if name not in names]
+    unknown = [name for name in enclosed if not isinstance(name, str) or name not in names]
     if unknown:
         raise InputError(f"match file {path}: ring {ring['net']} encloses unknown groups {', '.join(map(str, unknown))}")
 
@@ -203,10 +203,11 @@ class Drawn:
         ntap = inside & implant("ntap") if kit.implants["ntap"] else inside - implant("pmos")
         if kit.layers["tap"] == kit.layers["diff"]:
             diff = diff - ptap - ntap
-        self.taps = {"ptap": ptap.merged(), "ntap": ntap.merged()}
+        # taps and rows that meet at a corner point only are apart
+        self.taps = {"ptap": ptap.merged(True, 0), "ntap": ntap.merged(True, 0)}
         self.well = well
         self.poly = region("poly")
-        self.diff = diff.merged()
+        self.diff = diff.merged(True, 0)
         self.gates = (self.poly & self.diff).merged()
         self.dielectric = region(kit.mim["dielectric"])
         self.bottom = kit.mim["bottom"]
@@ -253,14 +254,13 @@ class Drawn:
         return net.cluster_id
 
     def named(self, name):
+        """The net labelled `name`, also where other labels share the net."""
         if self.circuit is None:
             return None
-        net = self.circuit.net_by_name(name)
-        return None if net is None else net.cluster_id
-
-    def name_of(self, cluster):
-        net = self.circuit.net_by_cluster_id(cluster) if self.circuit is not None else None
-        return net.expanded_name() if net is not None else "?"
+        for net in self.circuit.each_net():
+            if name in net.name.split(","):
+                return net.cluster_id
+        return None
 
     def um(self, value):
         return float(value) * self.dbu
@@ -446,13 +446,15 @@ def units_word(group, count):
     return word if count == 1 else word + "s"
 
 
-def check_ring(drawn, report, ring, enclosed):
+def check_ring(drawn, report, ring, enclosed, rows):
     net = drawn.named(ring["net"])
     if net is None:
         raise InputError(f"ring {ring['net']}: the GDS has no net {ring['net']}")
+
+    # whole diffusion rows of MOS units, plates of MIM units
     devices = db.Region()
     for unit in enclosed:
-        devices.insert(unit.polygon)
+        devices.insert(rows[unit.row] if unit.kind == "mos" else unit.polygon)
     names = ", ".join(ring["encloses"])
     loops = []
     for polygon in drawn.taps[ring["kind"]].each():
@@ -494,7 +496,7 @@ def check(gds, match_path):
         arrays[group["name"]] = check_group(drawn, report, group, members[group["name"]], claimed,
                                             units[group["name"]], rows)
     for ring in match["rings"]:
-        check_ring(drawn, report, ring, [unit for name in ring["encloses"] for unit in arrays[name]])
+        check_ring(drawn, report, ring, [unit for name in ring["encloses"] for unit in arrays[name]], rows)
     return report
 
 

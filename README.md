@@ -9,7 +9,8 @@ The netlist and the layout are written by two separate writers from the same `Ci
 | command | what it does |
 |---|---|
 | `make` | builds every netlist and layout from source into `build/<kit>/spice/` and `build/<kit>/gds/` |
-| `make check` | runs pytest, then `signoff run` on every configuration in `signoff/` (two at a time), then holds the pair's Monte Carlo sigma against the kit's matching coefficients (`make crosscheck`), then prints `signoff/pending` |
+| `make check` | runs pytest, then the layout check, then `signoff run` on every configuration in `signoff/` (two at a time), then holds the pair's Monte Carlo sigma against the kit's matching coefficients (`make crosscheck`), then prints `signoff/pending` |
+| `make layoutcheck` | checks the centroids, dummies and guard rings of every built cell that has a match file, on every kit (`doc/layoutcheck.rst`) |
 
 `.ci/run` installs the pinned Python packages into `.venv` and runs both commands. It needs `make` and `patch`, which it installs from Debian when they are missing.
 
@@ -36,7 +37,7 @@ The matched primitives are built from these devices and described in `doc/primit
 | unit-capacitor array | `hinge_cells.primitives.caparray` | t0..tn bot |
 | channel router | `hinge_cells.route.channel` | none |
 
-The signed-off test cells are `nmos_ring` and `pmos_ring` (w 2 um, l 0.5 um, 2 fingers, each in its guard ring), `mim_unit` (10 um by 10 um), a set of size cells at the edges of the drawers' range, the pairs `pair_nmos` and `pair_pmos`, the 1:4 mirror `mirror_nmos_14` and the arrays `caps_11` and `caps_124` (`hinge_cells.blocks.testcells`). The same cells are built for both kits from one description each, and their configurations are `signoff/hinge_sky130.toml` and `signoff/hinge_sg13g2.toml`, with the benches in `benches/hinge/`. The smallest MIM size cell is 1.15 um square, just above SG13G2's least MIM side of 1.145 um. Every cell with a match group also gets a match file beside its GDS.
+The signed-off test cells are `nmos_ring` and `pmos_ring` (w 2 um, l 0.5 um, 2 fingers, each in its guard ring), `mim_unit` (10 um by 10 um), a set of size cells at the edges of the drawers' range, the pairs `pair_nmos` and `pair_pmos`, the 1:4 mirror `mirror_nmos_14` and the arrays `caps_11` and `caps_124` (`hinge_cells.blocks.testcells`). The same cells are built for both kits from one description each, and their configurations are `signoff/hinge_sky130.toml` and `signoff/hinge_sg13g2.toml`, with the benches in `benches/hinge/`. The smallest MIM size cell is 1.15 um square, just above SG13G2's least MIM side of 1.145 um. Every cell with a match group also gets a match file beside its GDS, which the layout check (`hinge_cells.layoutcheck`) reads for the intent while it takes the geometry from the GDS.
 
 ## Layout of the repository
 
