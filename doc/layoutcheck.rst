@@ -121,7 +121,9 @@ pattern (its dispersion), the size or spacing of the dummies, whether the
 members' units are of equal size, or the routing. The matched nets' wiring
 capacitance is held by the primitives' tests after extraction. A ring is
 judged on its tap diffusion alone; its contacts and metal are left to DRC and
-LVS. The array lattice takes its pitch from the closest two lines of plates,
+LVS. Two groups of one device that share a key net, such as two NMOS mirrors
+on one drain, claim each other's units, because the match file does not say
+which row belongs to which group. The array lattice takes its pitch from the closest two lines of plates,
 so an array whose columns are set at two different pitches reports the wider
 gaps as missing columns.
 
