@@ -209,11 +209,12 @@ class Drawn:
         self.poly = region("poly")
         self.diff = diff.merged(True, 0)
         self.gates = (self.poly & self.diff).merged()
+        self.sd = self.diff - self.poly
         self.dielectric = region(kit.mim["dielectric"])
         self.bottom = kit.mim["bottom"]
 
         self.l2n = db.LayoutToNetlist(top.name, layout.dbu)
-        base = {"diff": self.diff - self.poly, "tap": (ptap + ntap).merged(), "poly": self.poly,
+        base = {"diff": self.sd, "tap": (ptap + ntap).merged(), "poly": self.poly,
                 kit.mim["dielectric"]: self.dielectric}
         conductors = {}
         for cut in kit.cuts.values():
@@ -275,7 +276,7 @@ class Drawn:
         for polygon in self.gates.each():
             area, moment = moments(polygon)
             gate = self.net("poly", inner_point(polygon))
-            sides = (self.diff - self.poly).interacting(db.Region(polygon).sized(1))
+            sides = self.sd.interacting(db.Region(polygon).sized(1))
             sd = {self.net("diff", inner_point(side)) for side in sides.each()}
             row = next(index for index, hull in enumerate(rows) if hull.inside(inner_point(polygon)))
             device = "pmos" if self.well.interacting(db.Region(polygon)).count() else "nmos"

@@ -34,7 +34,7 @@ Each fault is planted by signoff in a copy of the project, rebuilt with `make al
 | pair_off_centroid | caught: exit 2, prints "more than the 5 nm grid"; ga and gb 0.78 um apart in x in both pairs | caught: the same text; ga and gb 0.88 um apart in x |
 | ring_gap | caught: exit 2, prints "is not closed" for pair_nmos, pair_pmos and mirror_nmos_14 | caught: the same |
 
-The centroid gaps are half a unit pitch (two fingers of 0.78 um pitch on SKY130, 0.88 um on SG13G2), as ABBABABA puts side A's mean position half a unit right of side B's. They were read from `make layoutcheck KITS=<kit>` on a copy with the patch applied. Exit status 2 is make's own for a recipe that failed.
+Each gap is half a unit pitch, one finger pitch of 0.78 um on SKY130 and 0.88 um on SG13G2 (a unit has two fingers), as ABBABABA puts side A's mean position half a unit right of side B's. They were read from `make layoutcheck KITS=<kit>` on a copy with the patch applied. Exit status 2 is make's own for a recipe that failed.
 
 ## Tests
 
