@@ -133,7 +133,10 @@ Results
 ``make layoutcheck`` passes on every matched test cell of both kits
 (runs/2026-12-20-layoutcheck). Both faults are caught by ``signoff run`` on
 both configurations, where the fault's command is ``make layoutcheck`` for the
-configuration's kit on the patched and rebuilt copy.
+configuration's kit on the patched and rebuilt copy. The verdicts below come
+from the signoff runs of both configurations recorded in
+runs/2026-12-20-layoutcheck, and the distances from the check's output on a
+patched copy in the same record.
 
 .. list-table:: Faults
    :header-rows: 1

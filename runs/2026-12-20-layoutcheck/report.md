@@ -6,7 +6,7 @@ Run at 2a3355e on both kits after `make all`:
     signoff run signoff/hinge_sky130.toml
     signoff run signoff/hinge_sg13g2.toml
 
-`make layoutcheck` passed on all ten cells. The two signoff runs were made on the working tree just before 2a3355e, whose only later change to the check is that taps meeting at a single corner point are no longer merged; both ended in SIGNOFF PASS.
+`make layoutcheck` passed on all ten cells. The two signoff runs were made on the working tree just before 2a3355e, whose only later change to the check is that taps meeting at a single corner point are no longer merged; both ended in SIGNOFF PASS. `.ci/run` on a clean clone of 9fe953d ran both configurations again, and every fault item passed on both.
 
 ## Groups
 
