@@ -2,7 +2,8 @@ import argparse
 from pathlib import Path
 
 from hinge_cells import kits, layout, netlist
-from hinge_cells.blocks import testcells
+from hinge_cells.blocks import peakdet, testcells
+from hinge_cells.design import peakdet as peakdet_design
 
 
 def main(argv=None):
@@ -19,6 +20,12 @@ def main(argv=None):
         netlist.write(circuit, kit, spice / f"{circuit.name}.spice")
         layout.write(circuit, kit, gds / f"{circuit.name}.gds")
         print(f"{kit.name} {circuit.name}")
+
+    # blocks whose layout is not drawn yet get their netlist only
+    if kit.name in peakdet_design.FACTS:
+        circuit = peakdet.describe(kit.name)
+        netlist.write(circuit, kit, spice / f"{circuit.name}.spice")
+        print(f"{kit.name} {circuit.name} (netlist)")
 
 
 if __name__ == "__main__":

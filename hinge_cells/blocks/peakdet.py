@@ -1,0 +1,115 @@
+from hinge_cells.blocks import opamp
+from hinge_cells.blocks.opamp import mos
+from hinge_cells.circuit import Circuit, Device, Row
+from hinge_cells.design import peakdet as design
+from hinge_cells.primitives import mirror
+
+PORTS = ["vdd", "vss", "in", "out", "ibias", "vrst", "wr", "rd", "rst"]
+
+
+def switch(name, kind, a, on, b, units):
+    return mos(name, kind, a, on, b, units["switch_n" if kind == "nmos" else "switch_p"])
+
+
+def transmission(name, a, b, on, off, units):
+    return [switch(f"{name}N", "nmos", a, on, b, units), switch(f"{name}P", "pmos", a, off, b, units)]
+
+
+def inverter(name, a, y, units):
+    return [mos(f"{name}N", "nmos", y, a, "vss", units["logic_n"]),
+            mos(f"{name}P", "pmos", y, a, "vdd", units["logic_p"])]
+
+
+def stack(name, kind, top, gate, bottom, unit, count):
+    """count equal devices in series, which pass 1 / count of one device's current."""
+    nets = [top] + [f"{name.lower()}{index}" for index in range(1, count)] + [bottom]
+    return [mos(f"{name}{index + 1}", kind, nets[index], gate, nets[index + 1], unit) for index in range(count)]
+
+
+def plate(name, top, bottom, side):
+    return Device(name, "mim", {"top": top, "bot": bottom}, side, side)
+
+
+def describe(kit_name="sky130", sizes=None):
+    sizes = sizes or design.size(kit_name)
+    units = sizes.units
+    bias_n, bias_p = units["bias_n"], units["bias_p"]
+
+    # bias: 1 uA into ibias, cascode gates, pmos reference
+    bias_mirror_n, group_bias_n = mirror.describe(
+        "BN", "nmos", bias_n.w, bias_n.l, bias_n.fingers, [2, 2, 2],
+        {"d0": "ibias", "d1": "vbp", "d2": "vcp", "g": "ibias", "s": "vss", "b": "vss"})
+    bias_mirror_p, group_bias_p = mirror.describe(
+        "BP", "pmos", bias_p.w, bias_p.l, bias_p.fingers, [2, 2, 2, 2],
+        {"d0": "vbp", "d1": "vcn", "d2": "lh", "d3": "fv", "g": "vbp", "s": "vdd", "b": "vdd"})
+    cascode_bias = [mos("PCB", "pmos", "vcp", "vcp", "vdd", units["cascode_bias"]),
+                    mos("NCB", "nmos", "vcn", "vcn", "vss", units["cascode_bias"])]
+
+    # op-amp with p on the hold node; its output stage sees x only in read
+    amplifier, amplifier_groups = opamp.describe(
+        "A", sizes, {"p": "ch", "n": "nn", "x": "x", "gate": "xo", "out": "out", "enable": "rd", "vbp": "vbp",
+                     "vcp": "vcp", "vcn": "vcn", "ibias": "ibias"})
+    output_gate = transmission("XO", "x", "xo", "rd", "rdb", units) + [switch("XOK", "nmos", "xo", "rdb", "vss", units)]
+
+    # lifted source node, flipped voltage follower
+    lift = [mos("LR", "nmos", "lh", "lh", "vss", units["lift_ref"]),
+            mos("LF", "nmos", "fv", "lh", "lift", units["follower"]),
+            mos("LS", "nmos", "lift", "fv", "vss", units["shunt"]),
+            plate("CF", "fv", "vss", sizes.plates["follower"]),
+            plate("CL", "lift", "vss", sizes.plates["lift"])]
+
+    # write path; the bleed on md stops M1 once Mn carries less than it
+    write_n, write_p = units["write_n"], units["write_p"]
+    mirror_n, group_write_n = mirror.describe(
+        "W", "nmos", write_n.w, write_n.l, write_n.fingers, [sizes.counts["write_n"]] * 2,
+        {"d0": "dn", "d1": "md", "g": "dn", "s": "lift", "b": "vss"})
+    mirror_p, group_write_p = mirror.describe(
+        "K", "pmos", write_p.w, write_p.l, write_p.fingers, [sizes.counts["md"], sizes.counts["md"] * sizes.k],
+        {"d0": "md", "d1": "m1d", "g": "md", "s": "vdd", "b": "vdd"})
+    bleeds = sizes.counts["bleed_stack"]
+    write = (transmission("XS", "x", "dn", "wr", "wrb", units)
+             + [switch("XP", "nmos", "dn", "wrb", "lift", units),
+                switch("XK", "nmos", "x", "rst", "lh", units),
+                mos("XF", "nmos", "vdd", "lh", "x", units["x_floor"]),
+                switch("CLP", "pmos", "md", "wr", "vdd", units),
+                mos("S1A", "pmos", "m1d", "rd", "mid", units["s1_outer"]),
+                mos("S1B", "pmos", "mid", "wrb", "ch", units["s1_inner"]),
+                mos("S1D", "pmos", "ch", "wr", "ch", units["s1_dummy"]),
+                switch("TMN", "nmos", "mid", "rd", "out", units),
+                mos("TMP", "pmos", "mid", "rdb", "out", units["tie_p"])]
+             + stack("PU", "pmos", "md", "vbp", "vdd", bias_p, bleeds)
+             + [switch("RSW", "nmos", "x", "rd", "xs", units)]
+             + stack("RS", "nmos", "xs", "ibias", "vss", bias_n, bleeds))
+
+    # reset stack to vrst, middle node on out in read
+    reset = [mos("R1", "nmos", "ch", "rst", "midr", units["reset"]),
+             mos("R2", "nmos", "midr", "rst", "vrst", units["reset"]),
+             mos("RM", "nmos", "mid", "rst", "midr", units["tie_n"]),
+             switch("TRN", "nmos", "midr", "rd", "out", units),
+             mos("TRP", "pmos", "midr", "rdb", "out", units["tie_p"])]
+
+    # inverting input from in or out
+    inputs = transmission("TI", "nn", "in", "rdb", "rd", units) + transmission("TO", "nn", "out", "rd", "rdb", units)
+
+    # phase logic
+    logic = inverter("IW", "wr", "wrb", units) + inverter("IR", "rd", "rdb", units)
+
+    hold = plate("CH", "ch", "vss", sizes.ch_side)
+
+    devices = (bias_mirror_n + bias_mirror_p + cascode_bias + amplifier + output_gate + lift + mirror_n + mirror_p
+               + write + reset + inputs + logic + [hold])
+    groups = [group_bias_n, group_bias_p, group_write_n, group_write_p] + amplifier_groups
+    return Circuit("peakdet", list(PORTS), devices, rows(devices, groups), groups)
+
+
+def rows(devices, groups):
+    """One row for each match group, then the loose nmos and pmos devices, then
+    one row for each capacitor."""
+    kinds = {device.name: device.kind for device in devices}
+    ring = {"nmos": "vss", "pmos": "vdd"}
+    placed = [Row([group.name], ring=ring[kinds[group.units()[0]]]) for group in groups]
+    grouped = {unit for group in groups for unit in group.units()}
+    loose = [device for device in devices if device.name not in grouped]
+    for kind in ("nmos", "pmos"):
+        placed.append(Row([device.name for device in loose if device.kind == kind], ring=ring[kind]))
+    return placed + [Row([device.name]) for device in loose if device.kind == "mim"]
