@@ -17,12 +17,15 @@ signoff: all
 $(addprefix signoff-,$(CONFIGS)): signoff-%:
 	signoff run signoff/$*.toml
 
-# the pair's Monte Carlo sigma against each kit's matching coefficients, every kit even when one fails
+# the pair's Monte Carlo sigma against each kit's matching coefficients, every kit even when one fails,
+# and the peak bench at tt against the ideal-switch bench
 crosscheck:
 	status=0; \
 	for kit in $(KITS); do \
 		$(PYTHON) -m hinge_cells.pelgrom build/signoff/hinge_$$kit/report.json --extracted --kit $$kit || status=1; \
 	done; \
+	$(PYTHON) -m hinge_cells.peakcheck build/signoff/peakdet_sky130/spec/peak/tt/run.log \
+		--limits signoff/peakdet_sky130.limits.toml || status=1; \
 	exit $$status
 
 # centroids, dummies and guard rings of every built cell with a match file, on every kit

@@ -32,7 +32,7 @@ def describe(prefix, sizes, nets):
     bias_p = units["bias_p"]
     sources, group_sources = mirror.describe(
         f"{prefix}MP", "pmos", bias_p.w, bias_p.l, bias_p.fingers,
-        [sizes.top_units, sizes.top_units, sizes.tail_units, sizes.output_units],
+        [sizes.top_units, sizes.top_units, sizes.tail_p_units, sizes.output_units],
         {"d0": top_left, "d1": top_right, "d2": tail_p, "d3": nets["out"], "g": nets["vbp"], "s": "vdd",
          "b": "vdd"})
     bias_n = units["bias_n"]
@@ -49,6 +49,6 @@ def describe(prefix, sizes, nets):
         mos(f"{prefix}NO", "nmos", nets["out"], gate, "vss", units["output"]),
         mos(f"{prefix}NZ", "nmos", gate, nets["enable"], node("nz"), units["nulling"]),
     ]
-    side = sizes.plates["miller"]
+    side = sizes.miller_side
     miller = Device(f"{prefix}CC", "mim", {"top": node("nz"), "bot": nets["out"]}, side, side)
     return pair_n + pair_p + sources + fold + plain + [miller], [group_n, group_p, group_sources, group_fold]

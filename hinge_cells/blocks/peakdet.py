@@ -69,12 +69,14 @@ def describe(kit_name="sky130", sizes=None):
     bleeds = sizes.counts["bleed_stack"]
     write = (transmission("XS", "x", "dn", "wr", "wrb", units)
              + [switch("XP", "nmos", "dn", "wrb", "lift", units),
-                switch("XK", "nmos", "x", "rst", "lh", units),
                 mos("XF", "nmos", "vdd", "lh", "x", units["x_floor"]),
-                switch("CLP", "pmos", "md", "wr", "vdd", units),
-                mos("S1A", "pmos", "m1d", "rd", "mid", units["s1_outer"]),
-                mos("S1B", "pmos", "mid", "wrb", "ch", units["s1_inner"]),
-                mos("S1D", "pmos", "ch", "wr", "ch", units["s1_dummy"]),
+                switch("CLP", "pmos", "md", "release", "vdd", units),
+                mos("S1AP", "pmos", "m1d", "rd", "mid", units["s1_outer"]),
+                mos("S1AN", "nmos", "m1d", "rdb", "mid", units["s1_outer"]),
+                mos("S1BP", "pmos", "mid", "wrb", "ch", units["s1_inner"]),
+                mos("S1BN", "nmos", "mid", "wr", "ch", units["s1_inner"]),
+                mos("S1DP", "pmos", "ch", "wr", "ch", units["s1_dummy"]),
+                mos("S1DN", "nmos", "ch", "wrb", "ch", units["s1_dummy"]),
                 switch("TMN", "nmos", "mid", "rd", "out", units),
                 mos("TMP", "pmos", "mid", "rdb", "out", units["tie_p"])]
              + stack("PU", "pmos", "md", "vbp", "vdd", bias_p, bleeds)
@@ -91,8 +93,12 @@ def describe(kit_name="sky130", sizes=None):
     # inverting input from in or out
     inputs = transmission("TI", "nn", "in", "rdb", "rd", units) + transmission("TO", "nn", "out", "rd", "rdb", units)
 
-    # phase logic
-    logic = inverter("IW", "wr", "wrb", units) + inverter("IR", "rd", "rdb", units)
+    # phase logic; the clamp on M1's gate is released over a few hundred ns at the start of write
+    logic = (inverter("IW", "wr", "wrb", units) + inverter("IR", "rd", "rdb", units)
+             + stack("SS", "pmos", "slow", "vbp", "vdd", bias_p, bleeds)
+             + [switch("SSP", "pmos", "release", "wrb", "slow", units),
+                switch("SSN", "nmos", "release", "wrb", "vss", units),
+                plate("CS", "release", "vss", sizes.plates["release"])])
 
     hold = plate("CH", "ch", "vss", sizes.ch_side)
 

@@ -1,0 +1,24 @@
+* written by signoff sim: the model lines of its hold run deck at ff, 1.8 V, 85 C, res low, cap low
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.param corner_factor=1
+.param process_mc_factor=1
+.param mismatch_factor=1
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_ff.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_low.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_low.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_global.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_bjt.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_diodes.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_resistors.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_capacitors.spice
+.include /opt/pdk/sky130A/libs.tech/combined/corners/ff.spice
+.include /opt/pdk/sky130A/libs.tech/combined/corners/ff/specialized_cells.spice
+.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_low__cap_low.spice
+.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_low__cap_low__lin.spice
+.option seed=1 gmin=1e-15
+.temp 85
+.param vdd=1.8
+.param vin_lo=0.3
+.param vin_hi=1.5

@@ -1,0 +1,44 @@
+import sys
+
+import numpy as np
+
+
+def load(path):
+    with open(path) as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1)
+    if data.ndim != 2 or data.shape[1] != len(names):
+        sys.exit(f"{path}: garbled")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def at(wave, key, time):
+    return float(np.interp(time, wave["time"], wave[key]))
+
+
+wave = load(sys.argv[1])
+time = wave["time"]
+lift = wave["v(xdut.lift)"]
+pulse = (time >= 11.0e-6) & (time <= 11.6e-6)
+
+# in far below ch: 1.9 us after the peak, wr still high
+low_x = 13.45e-6
+print(f"low_x_in_v = {at(wave, 'v(in)', low_x):.5f}")
+print(f"low_x_ch_v = {at(wave, 'v(xdut.ch)', low_x):.5f}")
+print(f"low_x_x_v = {at(wave, 'v(xdut.x)', low_x):.4f}")
+print(f"low_x_lift_v = {at(wave, 'v(xdut.lift)', low_x):.5f}")
+print(f"low_x_i_m1_pa = {1e12 * at(wave, 'im1', low_x):.3f}")
+
+wait = 10.0e-6
+print(f"wait_x_v = {at(wave, 'v(xdut.x)', wait):.4f}")
+print(f"wait_lift_v = {at(wave, 'v(xdut.lift)', wait):.5f}")
+
+largest = np.argmax(np.where(pulse, wave["im1"], -1))
+print(f"imax_t_us = {1e6 * time[largest]:.4f}")
+print(f"imax_i_m1_ua = {1e6 * wave['im1'][largest]:.4f}")
+print(f"imax_x_v = {wave['v(xdut.x)'][largest]:.4f}")
+print(f"imax_lift_v = {lift[largest]:.5f}")
+print(f"pulse_lift_max_v = {np.max(np.where(pulse, lift, -9)):.5f}")
+print(f"pulse_lift_min_v = {np.min(np.where(pulse, lift, 9)):.5f}")
+print(f"rise_at_imax_mv = {1e3 * (lift[largest] - at(wave, 'v(xdut.lift)', low_x)):.3f}")
+print(f"rise_max_mv = {1e3 * (np.max(np.where(pulse, lift, -9)) - at(wave, 'v(xdut.lift)', low_x)):.3f}")

@@ -1,0 +1,35 @@
+# Reset of CH, ss -40 C
+
+Finding 6 of Design review of the plan: a slow reset leaves part of a large value on CH, which shows as an error on a smaller pulse that follows. The `peak` bench steps its amplitudes downwards for this, and the reset stack's on-resistance must be at most t_rst / (9.5 CH) at ss -40 C (105 kOhm for 1 pF and t_rst = 1 us). This run measures the stack's resistance at operating points, times the reset after a full-scale pulse, and takes the 2 % pulse's error from the finding 3 run.
+
+| item | value |
+|---|---|
+| commit | 594de78 |
+| netlist | `cells.spice`, the cells of a `signoff sim ... hold --schematic` run of `build/sky130/spice/peakdet.spice` |
+| decks | `ron.sp`: rst high, `ch` held by an ideal source at vrst + 1 mV, 0.9 V and 1.5 V in a copy of the subcircuit with `ch` as a port, operating point; `reset.sp`: the `peak` bench's first cycle (100 % pulse) and the reset from 15 us to 16 us; `settle.py` times the error `ch - vrst` from the waveform written to /tmp |
+| simulator | ngspice-45, one thread, signoff's start-up settings, gmin 1e-15 |
+| corner | ss_cold: ss, -40 C, capacitors high (CH = 1.140 pF from the model), vrst = 0.25 V |
+
+```
+./run.sh ron.sp ss_cold
+./run.sh reset.sp ss_cold
+python3 settle.py /tmp/hinge-runs/2026-12-20-finding06-reset/reset/ss_cold/wave.txt 15e-6 16e-6 1e-4
+```
+
+| quantity | value | limit |
+|---|---|---|
+| on-resistance, ch at vrst + 1 mV | 5.92 kOhm | 105 kOhm (92.3 kOhm with CH = 1.140 pF) |
+| on-resistance, ch at 0.9 V (V/I) | 13.49 kOhm | |
+| on-resistance, ch at 1.5 V (V/I) | 23.59 kOhm | |
+| ch when rst rises (15 us) | 1.49260 V | |
+| time from rst rising to ch within 0.1 mV of vrst, staying | 88 ns | 1 us |
+| ch - vrst when rst falls (16 us) | 0.26 uV | 0.1 mV |
+
+The 2 % pulse is the ninth of the descending train, after the 5 % pulse; its error (finding 3 run, `signoff sim signoff/peakdet_sky130.toml peak --schematic`):
+
+| corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| out - true, 2 % pulse | +2.634 mV | +3.113 mV | +1.975 mV | +3.809 mV | +3.077 mV |
+| range of the other eight pulses | +2.90 to +4.43 mV | +3.13 to +4.10 mV | +2.99 to +5.05 mV | +2.98 to +3.84 mV | +2.76 to +5.48 mV |
+
+The reset stack is 4 to 16 times below the bound and brings `ch` from 1.49 V to within 0.1 mV of vrst in 88 ns of the 1 us reset. At every corner the 2 % pulse's error lies within or below the range of the eight larger pulses before it, so no leftover of an earlier value shows above their spread.
