@@ -3,14 +3,14 @@ Peak detector
 
 The peak detector holds the peak of a shaped pulse on the hold capacitor CH
 and gives it back on ``out`` until the derandomizer reads it. It is the
-two-phase configuration of the peak-detector-derandomizer read-out: in the
-write phase the op-amp charges CH through a unidirectional current source M1,
-and in the read phase the same op-amp buffers CH at the same common mode, so
-its offset and common-mode error cancel. The circuit is described once in
+two-phase configuration of the peak-detector-derandomizer read-out. In the
+write phase the op-amp charges CH through the unidirectional current source
+M1, and in the read phase the same op-amp buffers CH at the same common mode,
+so its offset and common-mode error cancel. The circuit is described once in
 ``hinge_cells.blocks.peakdet`` and ``hinge_cells.blocks.opamp`` with the sizes
 of ``hinge_cells.design.peakdet``, and ``netlist.write`` gives
-``build/sky130/spice/peakdet.spice``. Only the SKY130 schematic is built so
-far. The layout and the SG13G2 port are not drawn yet.
+``build/sky130/spice/peakdet.spice``. Only the SKY130 schematic is built. The
+layout and the SG13G2 port are not drawn yet.
 
 Ports
 -----
@@ -64,7 +64,7 @@ Phases
      - 0
      - 0
      - 1
-     - nothing, X parked on ``lh``
+     - nothing
      - ``in``
      - vdd
      - open
@@ -75,7 +75,7 @@ Phases
      - 0
      - Mdn
      - ``in``
-     - Md, pulled to vdd by the bleed once the loop stops
+     - Md, released from vdd over a few hundred ns
      - closed
      - charged by M1
    * - read
@@ -104,7 +104,7 @@ source share one ratioed mirror on ``vbp`` (``AMP``), and the folding sinks
 are a 1:1 mirror (``AMF``). The first-stage output X falls when P (CH) rises.
 
 The output stage is a common-source NMOS with a 12 uA PMOS source. Its gate
-``xo`` is joined to X by a transmission gate in the read phase only, and is
+``xo`` is joined to X by a transmission gate in the read phase only and is
 held at vss otherwise, so that the output device does not load X in the write
 phase. The Miller capacitor is one MIM device in series with a triode NMOS
 whose gate is ``rd``, which nulls the right-half-plane zero in read and
@@ -115,7 +115,7 @@ Write path
 
 In the write phase X reaches the diode-connected NMOS Mdn through a
 transmission gate. Mn mirrors Mdn out of the PMOS diode Md, and M1 mirrors Md
-with K = 4 through the switch stack S1A and S1B into CH. The sources of Mdn and
+with K = 2 through the switch stack S1A and S1B into CH. The sources of Mdn and
 Mn sit on the lifted node ``lift``, about 0.21 V, held by a flipped voltage
 follower from the gate voltage ``lh`` of a long NMOS diode, so that X at its
 lowest turns Mn fully off.
@@ -124,22 +124,32 @@ A PMOS stack of two bias units pulls Md's gate up with a bleed current of
 about 250 nA at every moment. M1 therefore conducts only while Mn carries more
 than the bleed, and M1's gate rises to vdd as soon as X falls below its write
 level, which stops the charge into CH without waiting for Md's own
-subthreshold current. This is the detector on X of the plan, built as a
-current comparison on M1's gate. It does not latch, so the loop follows the
+subthreshold current to raise its gate. This current comparison on M1's gate
+is the detector on X of the plan. It does not latch, so the loop follows the
 baseline during the armed wait.
 
-The bleed means that the write loop stops with the first stage delivering the
-bleed current into Mdn, so CH stops about I_b / gm1 (6 mV to 10 mV) below the
-input. In the read phase an NMOS stack of two bias units sinks the same
-current from X, so the first stage delivers it again at the same common mode
-and ``out`` rises above CH by the same amount. The two cancel to the mismatch
-of the two stacks. The bleed keeps Mdn and Mn conducting near the end of the
-write, so their poles do not collapse with the current, and this is what
-keeps the turn-off overshoot and the integral nonlinearity small.
+The bleed makes the write loop stop with the first stage delivering the bleed
+current into Mdn, so CH stops about I_b / gm1 below the input (6 mV to 20 mV,
+largest at the ends of the range where one pair conducts). In the read phase
+an NMOS stack of two bias units sinks the same current from X, so the first
+stage delivers it again at the same common mode and ``out`` rises above CH by
+the same amount. The two cancel to the mismatch of the bleed, the read sink
+and the Mdn:Mn mirror. The bleed keeps Mdn and Mn conducting near the end of
+the write, so their poles do not fall with the current. This is what keeps
+the turn-off overshoot and the integral nonlinearity small. The plan draws no
+standing current from the write path. This design draws one on purpose and
+cancels it, and the design review records the change.
 
-An NMOS from vdd with its gate on ``lh`` holds X above about 0.2 V to 0.4 V
-while the first stage sinks its full current after the peak, so X reaches its
-read level soon after ``rd`` rises.
+Reset leaves CH 50 mV below the baseline, and a loop released at full
+strength charges it past the baseline. M1's gate clamp is therefore released
+by the node ``release``, which a 0.25 uA source charges into a 72 fF MIM
+device after wr rises, so that the clamp lets go over a few hundred ns. The
+effective bleed thus starts large and falls to its final value while CH
+approaches the baseline from below.
+
+An NMOS from vdd with its gate on ``lh`` holds X above about 0.3 V while the
+first stage sinks its full current after the peak, so X reaches its read
+level soon after ``rd`` rises.
 
 Hold and reset
 --------------
@@ -148,39 +158,180 @@ CH is one MIM device of 22.365 um square (1 pF) without dummies, because it
 is matched against no other capacitor. Every device on CH in the read phase
 is the inner device of a stack whose middle node is tied to ``out``: S1B in
 the write stack (middle node ``mid``) and R1 in the reset stack to ``vrst``
-(middle node ``midr``). Both ties are transmission gates whose PMOS is 1 um
-long, because a short PMOS between ``out`` (at vdd in the write phase) and
-``mid`` leaks tens of pA into CH at ff 85 C. ``mid`` is tied to ``midr`` and so
-to ``vrst`` in reset, so that it carries no stored charge into CH when the
-write phase starts. S1A turns off with ``rd`` rising, after S1B, so that its
-charge stays on ``mid``, and a half-size PMOS on CH driven by ``wr`` takes up
-S1B's charge.
+(middle node ``midr``). S1A and S1B are transmission gates, because a PMOS
+alone holds ``mid`` some 0.3 V above a low CH after the peak and that charge
+then drains into CH. The ties to ``out`` are transmission gates whose PMOS is
+1 um long, because a short PMOS between ``out`` (at vdd in the write phase)
+and ``mid`` leaks tens of pA into CH at ff 85 C. ``mid`` is tied to ``vrst``
+through ``midr`` in reset, so that it carries no charge into CH when the write
+phase starts. S1A turns off with ``rd`` rising, after S1B, so that its charge
+stays on ``mid``, and a PMOS and an NMOS dummy on CH, driven opposite to
+S1B's halves, take up S1B's charge.
 
 Sizing
 ------
 
 .. list-table:: Hand sizing (``hinge_cells.design.peakdet``)
    :header-rows: 1
+   :widths: 22 48 30
 
    * - Quantity
      - Equation
      - Value
    * - CH
-     - largest of kT/C at 85 C for 0.1 mV rms, leakage over 20 us within 1 mV,
-       and the read-entry step
-     - 1 pF (0.49 pF from kT/C)
+     - largest of kT/C at 85 C for 0.1 mV rms, leakage of 50 pA over 20 us
+       within 1 mV, and the read-entry step
+     - 1 pF (bounds 0.49, 1.0 and 0.54 pF)
    * - largest M1 current
-     - CH times the largest slope of a CR-RC^4 pulse of 500 ns times the range
+     - CH times the largest slope of a CR-RC^4 pulse of 500 ns (3.69 V/us a
+       volt) times the range
      - 4.43 uA
+   * - input-pair tails
+     - each pair alone meets K gm1 / (2 pi CH) of 12 MHz at 85 C with CH at
+       its high corner, gm from the slope factor measured at the pair's bias
+     - 5 uA (NMOS), 6 uA (PMOS)
    * - write-loop crossover
-     - K gm1 / (2 pi CH), one pair conducting
-     - 14.7 MHz at 85 C, 17.6 MHz at 27 C, 22.6 MHz at -40 C
-   * - first-stage currents
-     - tails of 2 uA, folding branches of 3 uA
-     - 8 uA
+     - the weaker pair alone, CH at its high corner
+     - 12.5 MHz at 85 C, 14.9 MHz at 27 C, 19.2 MHz at -40 C
+   * - folding sources and sinks
+     - the branch current plus half of each tail
+     - 8 uA and 9 uA
    * - output stage
+     - gm2 well above 3 gm1
      - 12 uA
-     -
+   * - Miller capacitor
+     - gm2 / CL at 2.2 times gm1 / Cc, both pairs conducting
+     - 0.73 pF (19.075 um square)
+   * - bleed and read sink
+     - one bias unit's current over two units in series
+     - 250 nA
    * - reset on-resistance
      - at most t_rst / (9.5 CH) at ss -40 C
-     - 105 kOhm bound
+     - at most 105 kOhm
+
+The currents come to 34 uA in the read phase against the plan's budget of
+21 uA and the specification's 60 uA. The first stage carries the difference,
+because the crossover is met with each pair alone and the input pairs' gm
+falls short of the weak-inversion figure.
+
+The area is not measured until the layout exists. The hand estimate is about
+1000 um2 of MIM devices (CH 500 um2, Miller capacitor 364 um2, the lift, follower
+and release capacitors 140 um2), about 600 um2 of gate area in 199 MOS devices
+with their dummies, which the rows draw in roughly 3000 um2, and the plan's
+3000 um2 for guard rings and channels, so about 7000 um2 against 20000 um2.
+
+Measured on the schematic
+-------------------------
+
+The figures below are signoff's, on the schematic netlist at commit 9ba71f7
+(runs/2026-12-20-peakdet-sky130-schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Peak error (%)
+     - INL (%)
+     - Droop (mV)
+     - Supply (uA)
+   * - tt 27 C
+     - 0.248
+     - 0.034
+     - 0.80
+     - 34.07
+   * - ss -40 C
+     - 0.241
+     - 0.063
+     - 0.52
+     - 33.25
+   * - ss 85 C
+     - 0.286
+     - 0.032
+     - 0.95
+     - 34.42
+   * - ff -40 C
+     - 0.212
+     - 0.070
+     - 0.68
+     - 33.51
+   * - ff 85 C
+     - 0.336
+     - 0.122
+     - 1.35
+     - 34.72
+   * - limit
+     - 1
+     - 0.25
+     - 2
+     - 60
+
+At tt over 40 fixed-seed samples the peak error of a half-scale pulse has a
+sigma of 0.25 mV against 1.5 mV, and the op-amp's own offset a sigma of
+5.05 mV, a ratio of 0.049 against 0.25. Every pulse reads high, by about 1 mV
+at the bottom of the range and 2 mV to 4 mV at full scale, which is the
+turn-off overshoot of the write loop.
+
+The two stretch rows are missed. At 50 ns peaking the error is 19 % to 40 %
+of the range, because the write loop's crossover is near 12 MHz. The droop
+rate at 27 C reads about 7 V/s, because the bench's second window opens 150 ns
+after rd rises while the read loop is still settling. The leakage on CH alone
+gives about 19 mV/s at full scale (runs/2026-12-20-peakdet-benches).
+
+Testbenches
+-----------
+
+The decks in ``benches/peakdet`` serve both kits. They read ``{vdd}``,
+``{vin_lo}`` and ``{vin_hi}``, feed 1 uA into ``ibias`` from the vdd source,
+load ``out`` with 1 pF, and take their pulses from the unit-amplitude
+CR-RC^4 files that ``python -m hinge_cells.pulses`` writes into
+``tests/cases/pulses``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 52 34
+
+   * - Bench
+     - Stimulus
+     - Figures
+   * - ``peak``
+     - nine pulses of 100 % down to 2 % of the range, one 15 us cycle each
+     - ``error_pct``, ``inl_pct`` (by ``figures.py``)
+   * - ``hold``
+     - one full-scale pulse held for 20 us
+     - ``droop_mv``, ``idd_ua``, ``droop_rate_mv_s``
+   * - ``mc``
+     - one half-scale pulse a sample
+     - ``peak_error_mv``, ``offset_mv``
+   * - ``fast``
+     - the nine amplitudes at 50 ns peaking, 2 us armed wait
+     - ``error_pct``, ``inl_pct``
+   * - ``ideal.sp``
+     - the nine pulses into an ideal switch and capacitor, outside signoff
+     - ``out_k``, ``true_k``
+
+``python -m hinge_cells.peakcheck`` holds the ideal bench against the shaper
+model's peaks (within 0.01 % of the range) and against the ``peak`` bench's
+held peaks (within the peak-error limit), and ``make crosscheck`` runs it
+after signoff.
+
+Faults
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Must fail
+   * - ``ch_tenth_error``
+     - ``tests/faults/ch_tenth.patch``, CH at a tenth of its area
+     - ``spec:peak_error/schematic``
+   * - ``ch_tenth_droop``
+     - the same patch
+     - ``spec:droop/schematic``
+   * - ``read_buffer``
+     - ``tests/faults/read_buffer.patch``, a second op-amp of the same design
+       buffers CH in read
+     - ``spec:mismatch_sigma/schematic``
+
+All three are caught (runs/2026-12-20-peakdet-sky130-schematic).

@@ -31,7 +31,8 @@ class SizingError(ValueError):
 class Facts:
     """Kit figures the sizing reads: supply and range, MIM density and its
     low corner, the weak-inversion slope factor of long devices and the one
-    that gives the input pairs' gm at their bias, the off currents of a 1/1 device at ff 85 C
+    that gives the input pairs' gm at their bias, M1's share of K where each
+    pair conducts alone, the off currents of a 1/1 device at ff 85 C
     with the range across it, the on conductance of a short switch per square
     at ss -40 C, the long-channel gate voltages at 0.25 uA a square and the
     specific current 2 n mu Cox (kT/q)^2 of a long nmos per square, by corner and
@@ -43,6 +44,7 @@ class Facts:
     mim_density_low: float
     slope_factor: float
     pair_slope: dict
+    pair_mirror: dict
     leak_on_ch: float
     m1_gate_overlap: float
     off_current: dict
@@ -53,7 +55,7 @@ class Facts:
 
 FACTS = {
     "sky130": Facts(vdd=1.8, vin_lo=0.3, vin_hi=1.5, mim_density=2.0e-15, mim_density_low=1.78e-15,
-                    slope_factor=1.4, pair_slope={"nmos": 1.7, "pmos": 2.2},
+                    slope_factor=1.4, pair_slope={"nmos": 1.7, "pmos": 2.2}, pair_mirror={"nmos": 0.78, "pmos": 1.0},
                     leak_on_ch=50e-12, m1_gate_overlap=0.3e-15,
                     off_current={"nmos": 2.3e-12, "pmos": 0.44e-12},
                     switch_conductance={"nmos": 129e-6, "pmos": 23.3e-6},
@@ -158,13 +160,16 @@ def pair_gms(sizes, facts, celsius):
 
 def crossovers(sizes, facts, ch=None):
     """f_c with the nmos pair alone, the pmos pair alone and both, at each
-    corner temperature."""
+    corner temperature. Where one pair conducts alone M1 passes pair_mirror
+    times K of Md's current: at the top of the range M1 has 0.84 V less across
+    it than the diode Md, and its output conductance costs a fifth of K."""
     ch = sizes.ch if ch is None else ch
     result = {}
     for celsius in TEMPERATURES:
         gms = pair_gms(sizes, facts, celsius)
-        for name, gm in (("nmos", gms["nmos"]), ("pmos", gms["pmos"]), ("both", gms["nmos"] + gms["pmos"])):
-            result[celsius, name] = crossover(sizes.k, gm, ch)
+        for name in ("nmos", "pmos"):
+            result[celsius, name] = crossover(sizes.k * facts.pair_mirror[name], gms[name], ch)
+        result[celsius, "both"] = crossover(sizes.k, gms["nmos"] + gms["pmos"], ch)
     return result
 
 
@@ -240,11 +245,12 @@ def inversion_gm(facts, corner, celsius, current, unit, count=1):
     return weak_gm(current, celsius, facts.slope_factor) * 2 / (1 + math.sqrt(1 + 4 * coefficient))
 
 
-def write_currents(sizes):
+def write_currents(sizes, facts):
     """Currents in Md, in Mn and Mdn, and into the lifted node, when M1 passes
-    the peak current."""
+    the peak current at the top of the range, where M1 carries pair_mirror
+    times K of Md's current."""
     bleed = stage_currents(sizes)["bleed"]
-    md = sizes.m1_peak / sizes.k
+    md = sizes.m1_peak / (sizes.k * facts.pair_mirror["nmos"])
     mn = md + bleed
     return {"md": md, "mn": mn, "dn": mn, "lift": 2 * mn}
 
@@ -324,7 +330,7 @@ def size(kit_name, ch=1e-12, k=2, load=1e-12):
     bias = 0.5e-6
     ch_high = ch * facts.mim_density / facts.mim_density_low
     gm1_needed = 2 * math.pi * WRITE_CROSSOVER * ch_high / k
-    tails = {kind: even_units(2 * gm1_needed * slope * thermal_voltage(HOT), bias)
+    tails = {kind: even_units(2 * gm1_needed / facts.pair_mirror[kind] * slope * thermal_voltage(HOT), bias)
              for kind, slope in facts.pair_slope.items()}
     tail_units, tail_p_units = tails["nmos"], tails["pmos"]
 

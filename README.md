@@ -9,7 +9,7 @@ The netlist and the layout are written by two separate writers from the same `Ci
 | command | what it does |
 |---|---|
 | `make` | builds every netlist and layout from source into `build/<kit>/spice/` and `build/<kit>/gds/` |
-| `make check` | runs pytest, then the layout check, then `signoff run` on every configuration in `signoff/` (two at a time), then holds the pair's Monte Carlo sigma against the kit's matching coefficients (`make crosscheck`), then prints `signoff/pending` |
+| `make check` | runs pytest, then the layout check, then `signoff run` on every configuration in `signoff/` (two at a time), then holds the pair's Monte Carlo sigma against the kit's matching coefficients and the peak detector's held peaks against the ideal bench (`make crosscheck`), then prints `signoff/pending` |
 | `make layoutcheck` | checks the centroids, dummies and guard rings of every built cell that has a match file, on every kit (`doc/layoutcheck.rst`) |
 
 `.ci/run` installs the pinned Python packages into `.venv` and runs both commands. It needs `make` and `patch`, which it installs from Debian when they are missing.
@@ -39,13 +39,17 @@ The matched primitives are built from these devices and described in `doc/primit
 
 The signed-off test cells are `nmos_ring` and `pmos_ring` (w 2 um, l 0.5 um, 2 fingers, each in its guard ring), `mim_unit` (10 um by 10 um), a set of size cells at the edges of the drawers' range, the pairs `pair_nmos` and `pair_pmos`, the 1:4 mirror `mirror_nmos_14` and the arrays `caps_11` and `caps_124` (`hinge_cells.blocks.testcells`). The same cells are built for both kits from one description each, and their configurations are `signoff/hinge_sky130.toml` and `signoff/hinge_sg13g2.toml`, with the benches in `benches/hinge/`. The smallest MIM size cell is 1.15 um square, just above SG13G2's least MIM side of 1.145 um. Every cell with a match group also gets a match file beside its GDS, which the layout check (`hinge_cells.layoutcheck`) reads for the intent while it takes the geometry from the GDS.
 
+## Blocks
+
+The peak detector (`hinge_cells.blocks.peakdet`, sized by `hinge_cells.design.peakdet`) is described in `doc/peakdet.rst`. Its SKY130 netlist `build/sky130/spice/peakdet.spice` is measured on the schematic by `signoff/peakdet_sky130.toml`, with the benches in `benches/peakdet/` and the shaper pulses that `python -m hinge_cells.pulses` writes into `tests/cases/pulses/`. Its layout and its SG13G2 netlist are not built yet, so that configuration ends in SIGNOFF OPEN, and `signoff/pending` lists every row that waits for them.
+
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `hinge_cells/kits` | layer maps, rule values named after each kit's rule manual, model names and netlist syntax |
 | `hinge_cells/devices`, `hinge_cells/primitives` | the drawers |
-| `hinge_cells/blocks` | circuit descriptions |
+| `hinge_cells/blocks`, `hinge_cells/design` | circuit descriptions and the hand sizing of the blocks |
 | `hinge_cells/route` | the channel router |
 | `benches` | ngspice decks that signoff runs on the extracted netlists |
 | `signoff` | sign-off configurations, the locked limits and the pending list |
