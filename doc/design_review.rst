@@ -5,9 +5,9 @@ The table below is the design review of the plan (hinge-cells architecture).
 It was made before any design work by reviewers who had only the requirements
 and the plan, and every fault in it was shown on a concrete case worked
 through the plan at its worst corner. The plan was changed for each fault.
-The parts concerned (the peak detector, the oscillator and the layout check)
-are not built yet, so each row names the test or run that will cover the
-fault, and none of them has been run.
+Each row names the test or run that covers the fault. The rows of the peak
+detector were run on its SKY130 schematic, and the oscillator's rows wait for
+the oscillator.
 
 .. list-table::
    :header-rows: 1
@@ -30,8 +30,9 @@ fault, and none of them has been run.
        into M1) pass that current into CH, which leaves a single integrator
        in the loop. In the read phase the two-stage op-amp is non-inverting
        from CH to ``out``.
-     - DC sign test on the schematic in both phases with 10 mV steps, ahead
-       of layout. Not run yet.
+     - DC sign test on the schematic in both phases with 10 mV steps
+       (runs/2026-12-20-finding01-sign): CH rises in write, and ``out``
+       follows CH with unit gain in read.
    * - 2
      - The write path was too weak for the write current. M1's path was
        0.42/2 on SKY130 and a stack of 0.15/4 on SG13G2. At ss -40 C these
@@ -44,7 +45,10 @@ fault, and none of them has been run.
        above vss. Leakage is kept low by stacks whose middle node follows
        ``out``, and never by narrow devices.
      - Sizing test against one ngspice operating point at ss -40 C, and the
-       ``peak`` bench at full amplitude. Not run yet.
+       ``peak`` bench at full amplitude (runs/2026-12-20-finding02-write-path,
+       ``test_lifted_node_and_write_path_at_ss_cold``). M1 carries more than
+       the peak current, and S1 takes about 0.3 V of the headroom at the
+       largest current.
    * - 3
      - A bleed current was drawn from Md in the write phase only. M1 then
        turns off only once the first stage supplies the bleed, so CH stops
@@ -56,7 +60,10 @@ fault, and none of them has been run.
        sized at the largest M1 current, and the turn-off overshoot from a
        behavioural loop model (+1 mV to +1.7 mV on SKY130, +0.5 mV to
        +0.8 mV on SG13G2) has its own budget line.
-     - ``peak`` bench INL at all five corners. Not run yet.
+     - ``peak`` bench INL at all five corners (runs/2026-12-20-finding03-inl,
+       runs/2026-12-20-peakdet-sky130-schematic). The design as built draws
+       a standing current from the write path after all, and cancels it in
+       read (review of the write path below).
    * - 4
      - The CH/10 fault could not fail the droop row. With the droop taken
        inside the read window no switching edge falls in it, and the leakage
@@ -67,8 +74,8 @@ fault, and none of them has been run.
        label, so it contains the read-entry step (about 1 mV, and ten times
        that with CH/10). The droop has its own short ``hold`` bench. Case 2 of
        the second review below changes how this figure is printed.
-     - ``ch_tenth_droop`` fault, first on the schematic with the patch
-       applied. Not run yet.
+     - ``ch_tenth_droop`` and ``ch_tenth_error`` faults on the schematic,
+       both caught (runs/2026-12-20-peakdet-sky130-schematic).
    * - 5
      - The SKY130 leakage figures came from ngspice's gmin. A 1/1
        nfet_01v8 at 1.5 V passes 1.54 pA with the default gmin and 0.04 pA
@@ -78,7 +85,9 @@ fault, and none of them has been run.
      - Every configuration sets gmin to 1e-15 in its [spice] options, and
        the table of device figures was measured again at that value.
      - Droop-rate cross-check (leakage operating point divided by CH) at
-       gmin 1e-15. Not run yet.
+       gmin 1e-15 (runs/2026-12-20-finding05-gmin,
+       runs/2026-12-20-peakdet-benches). The leakage gives about 15 mV/s to
+       20 mV/s at full scale and about 210 mV/s at the bottom of the range.
    * - 6
      - A slow reset went unseen. With the narrow SG13G2 reset stack and
        4 pF at ss -40 C, CH falls from 1.0 V only to 0.239 V in 2 us. A 2 %
@@ -89,7 +98,9 @@ fault, and none of them has been run.
      - The ``peak`` bench steps its amplitudes downwards. The sizing code
        limits the reset on-resistance to t_rst / (9.5 CH) at ss -40 C.
      - ``peak`` bench with falling amplitudes, and the reset-resistance
-       sizing test. Not run yet.
+       sizing test (runs/2026-12-20-finding06-reset,
+       ``test_reset_resistance_at_ss_cold``). CH comes within 0.1 mV of ``vrst`` in
+       about 90 ns.
    * - 7
      - The layout check could not form mirror or capacitor groups. Keyed by
        the gate net, a 1:4 mirror has a single member and a capacitor array
@@ -125,7 +136,8 @@ fault, and none of them has been run.
        oscillator transients last a few microseconds, the primitives'
        stretch Monte Carlo uses 20 samples, and CI runs two configurations
        at a time.
-     - CI time and slowest bench, reported at every landing. Not run yet.
+     - CI time and slowest bench, reported at every landing; the peak
+       detector's CPU minutes are counted in runs/2026-12-20-peakdet-benches.
    * - 10
      - The CH equation did not agree with the current budget. Leakage over
        0.5 mV gives 8 pF on SG13G2, which needs 56 uA in the first stage and
@@ -138,7 +150,10 @@ fault, and none of them has been run.
        nulls the zero. The currents total 18 uA on SKY130 and 28 uA on
        SG13G2.
      - ``hold`` bench supply current at all five corners, and a phase-margin
-       run of the read buffer. Not run yet.
+       run of the read buffer (runs/2026-12-20-finding10-supply-margin). The
+       current is 35 uA to 37 uA at full scale and up to 43 uA at the bottom
+       of the range, over the 21 uA budget and under the 60 uA limit, because
+       each input pair alone must meet the crossover.
    * - 11
      - Two smaller points. The area of CH was counted without its dummy
        ring, and the write-loop crossover was not required at 85 C, where
@@ -147,8 +162,60 @@ fault, and none of them has been run.
      - CH with its dummy ring is budgeted at about 1300 um2 on SKY130 and
        2400 um2 on SG13G2. The crossover must reach 12 MHz at every corner,
        85 C included.
-     - Area row of the ``peakdet`` configurations, and the crossover sizing
-       test at 85 C. Not run yet.
+     - Area row of the ``peakdet`` configurations (after layout), and
+       ``test_write_crossover_of_each_pair_at_85c`` with the run
+       runs/2026-12-20-finding11-crossover. CH is now one MIM device without
+       dummies (row 16).
+   * - 12
+     - M1 kept charging CH while wr stayed high after the loop stopped,
+       because Md's gate rose only through Md's own subthreshold current.
+       Between 0.2 us and 2 us after the peak CH rose 4.8 mV to 7.0 mV on
+       SKY130, which brought the error budget to its limit.
+     - Misses peak error.
+     - The plan added a non-latching detector on X. The design as built
+       pulls M1's gate up with a standing bleed, so M1 stops as soon as Mn
+       carries less than the bleed, and S1 is a transmission gate so that no
+       charge drains from its middle node into CH after the peak.
+     - ``peak`` with wr falling 0.2 us and 2 us after the peak at all five
+       corners, on the nine pulses and on 2 %, 5 % and 10 % pulses
+       (runs/2026-12-20-finding12-wr-edge,
+       runs/2026-12-20-finding12-small-pulses): within 0.1 mV.
+   * - 13
+     - A diode-held lifted node follows the NMOS threshold: a 40/1 SG13G2
+       diode sized for 0.21 V at ss -40 C sits at 26 mV at ff 85 C.
+     - Misses peak error.
+     - The node is held by a flipped voltage follower from the gate of a
+       long diode, which does not follow the NMOS threshold.
+     - runs/2026-12-20-finding13-lift, runs/2026-12-20-lift-entry and
+       ``test_lifted_node_at_ff_hot``: at least 0.2 V at ff 85 C with X low,
+       and a rise far under 50 mV at the largest write current.
+   * - 14
+     - The CI count no longer held, because each ``peak`` pulse spans at
+       least 13.2 us.
+     - Degrades margin.
+     - One run of each bench timed and the table recounted in CPU minutes.
+       The ``peak`` bench keeps a 5 ns step limit over the whole run,
+       because its held values moved with a longer step, and the ``fast``
+       bench was shortened to a 5.55 us cycle.
+     - runs/2026-12-20-peakdet-benches: about 28 CPU minutes for SKY130 with
+       the faults, and the measured CI time of each landing.
+   * - 15
+     - The floor for Md's gate assumed Mn's source at vss, so a 0.3 V floor
+       left Mn 0.1 V with its source lifted.
+     - Degrades margin.
+     - The floor is 0.3 V above the lifted node.
+     - runs/2026-12-20-finding02-write-path and
+       ``test_lifted_node_and_write_path_at_ss_cold``: Md's gate sits about
+       0.56 V above the lifted node at ss -40 C. The hand figure of this
+       headroom is a listed miss (``misses:design_peakdet_md_gate``).
+   * - 16
+     - CH drawn as a capacitor group with a dummy ring does not fit the
+       channel (about 4200 um2 on SKY130 and 13500 um2 on SG13G2).
+     - Misses area.
+     - CH and the Miller capacitor are each one MIM device without dummies.
+     - The ``area_um2`` figure of the ``peakdet`` configurations after
+       layout. The hand estimate of the SKY130 channel is about 7000 um2
+       (doc/peakdet.rst).
 
 Second review of the plan
 -------------------------
@@ -208,9 +275,10 @@ run. Case 2 rests on arithmetic alone.
      - The ``hold`` bench prints the larger of two absolute changes of V(CH)
        over 20 us. The first starts just before wr falls, and the second
        starts once the read-entry step has settled.
-     - Not built yet.
-     - ``hold`` bench at all five corners, and the ``ch_tenth_droop`` fault on
-       the schematic. Not run yet.
+     - Built.
+     - ``hold`` bench at all five corners, the ``ch_tenth_droop`` fault on
+       the schematic (caught), and runs/2026-12-20-case2-hold-windows, which
+       prints both windows at ff 85 C.
    * - 3
      - The layout check misses absent dummies above and below a capacitor
        array. When the whole top row of dummies of the 1:2:4 array is
@@ -390,3 +458,187 @@ cleared it. After the changes the run passed drc, lvs and pex on all 21 cells
      - The smallest MIM size cell is 1.15 um square on both kits, so one
        description serves both.
      - ``test_one_description_two_kits`` and ``test_sg13g2_mim_least_side``.
+
+Review of the write path as built
+---------------------------------
+
+The first schematic of the peak detector (commit 594de78) broke the plan in
+one place on purpose. In trial schematics with a detector on X as the plan
+has it, the write loop overshot the baseline after reset and chattered on
+small pulses, because the currents in Mdn, Mn and Md, and with them their
+poles, fall to nothing where the loop stops. These trials were not kept as
+run records. The design therefore
+draws a standing bleed of about 250 nA through M1's gate node, which stops M1
+as soon as Mn carries less than the bleed, and cancels the shortfall it leaves
+on CH with a matched sink on X in the read phase. This change was reviewed by
+a reviewer who had only the requirements, the plan and a description of the
+change, with ngspice runs of the netlist. The faults shown are below, with
+the changes made for them at commits 9ba71f7 and db588dd. The figures of
+their failing cases come from the reviewer's own decks, which were not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 32 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The cancellation is limited by the Mn:Mdn mirror, not by the two
+       bleeds. At tt over 30 seeds the peak error of a 2 % pulse has a sigma
+       of 3.09 mV and that of a full-scale pulse 2.62 mV, because I_b / gm1
+       is 17 mV to 20 mV where one input pair conducts alone. The ``mc``
+       bench's half-scale pulse showed 0.98 mV.
+     - Misses mismatch sigma at the ends of the range.
+     - K = 2 with tails of 6 uA, which halves I_b / gm1, and Mdn and Mn of
+       larger area (2 x 1 um, L = 0.8 um).
+     - runs/2026-12-20-mismatch-range: 40 samples at full scale, half scale
+       and 2 %, each under 1.5 mV.
+   * - 18
+     - With S1A and S1B PMOS only, ``mid`` stays about 0.3 V above a low CH
+       after the peak and drains into it. wr falling 0.2 us and 2 us after
+       a 2 % pulse differ by up to 0.45 mV.
+     - Degrades margin, and breaks the plan's 0.1 mV rule.
+     - S1A and S1B are transmission gates, with a PMOS and an NMOS dummy on
+       CH.
+     - runs/2026-12-20-finding12-small-pulses.
+   * - 19
+     - Parking X on ``lh`` in reset pushes the first stage's current into the
+       reference, and the lifted node dips to 0.085 V at write entry at
+       ff -40 C.
+     - Minor.
+     - The park is removed. M1's gate clamp is released over a few hundred ns
+       at the start of write instead, so CH approaches the baseline from
+       below.
+     - runs/2026-12-20-lift-entry: CH sits 3 mV to 6 mV under the baseline
+       before every pulse.
+   * - 20
+     - The read-entry step at full scale is 1.22 mV at ff 85 C, over the
+       plan's 1.0 mV line.
+     - Degrades margin.
+     - None beyond the dummies. The droop row is met.
+     - ``hold`` bench at five corners and runs/2026-12-20-case2-hold-windows.
+   * - 21
+     - The read loop's settling falls inside the droop-rate window, which
+       opens 150 ns after rd rises.
+     - Minor (a stretch row).
+     - None. The window is the specification's. The leakage alone is
+       measured from an operating point.
+     - runs/2026-12-20-finding05-gmin and runs/2026-12-20-peakdet-benches.
+
+The runs of the first schematic (commit 594de78, whose records stand in the
+run folders as committed at 9ba71f7) found three more faults of the same
+design, and the trials a fourth.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 32 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - The write-loop crossover with one pair conducting was 8.5 MHz to
+       11.8 MHz at 85 C, under 12 MHz. The weak-inversion gm of the sizing
+       code was 31 % to 38 % above the input pairs' simulated gm.
+     - Breaks the plan's crossover rule.
+     - The sizing code takes a slope factor measured at each pair's bias
+       (1.7 NMOS, 2.2 PMOS), CH at its high corner, and M1's share of K at
+       the top of the range, where its output conductance leaves about
+       0.78 K. Each pair alone gets its own tail.
+     - ``test_input_pair_gm``, ``test_write_crossover_of_each_pair_at_85c``
+       and runs/2026-12-20-finding11-crossover.
+   * - 23
+     - The read buffer had 58 degrees of phase margin at ff 85 C with CH at
+       0.9 V, where both pairs conduct.
+     - Misses the plan's 60 degrees.
+     - The Miller capacitor follows the hand rule with the larger gm1 (0.80
+       pF). The rule itself asks for 0.92 pF with the simulated gm2, because
+       it leaves out the nulling device's zero, and stands as a listed miss
+       (``misses:design_peakdet_miller``).
+     - runs/2026-12-20-finding10-supply-margin.
+   * - 24
+     - At ss -40 C CH kept rising between 0.2 us and 2 us after small pulses,
+       by up to 0.37 mV.
+     - Breaks the plan's 0.1 mV rule.
+     - The transmission-gate S1 of row 18.
+     - runs/2026-12-20-finding12-wr-edge.
+   * - 25
+     - A short PMOS tie from ``out`` (at vdd in write) to ``mid`` leaked into
+       CH through the closed S1 at ff 85 C, and CH crept upwards during the
+       armed wait.
+     - Misses peak error at ff 85 C.
+     - The ties to ``out`` have a 1 um long PMOS, and ``mid`` goes to ``vrst``
+       in reset.
+     - ``peak`` bench at ff 85 C (runs/2026-12-20-peakdet-sky130-schematic).
+
+The design at db588dd was reviewed once more by a reviewer with only the
+requirements, the plan and a description of the design, with ngspice runs of
+its netlist, whose decks were not kept. The release of M1's gate clamp, the
+0.2 us and 2 us agreement,
+the read loop's small-signal stability, the transmission-gate S1 and its
+leakage, and the top of the range at ss -40 C held. The faults shown are
+below. None of them is mended yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 32 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix proposed
+     - Covered by
+   * - 26
+     - ``out`` waits at vdd through the write phase, because the output
+       stage's gate is held at vss, and the read loop takes 350 ns to 430 ns
+       to settle. With a small held value the droop's second window opens
+       while ``out`` is still slewing: a 2 % pulse droops 2.17 mV at ss -40 C.
+     - Misses droop at the bottom of the range (the specification's bench
+       holds a full-scale pulse and meets the row).
+     - Hold ``out`` near CH's level in write, or start the read loop from
+       its read bias, so that it settles within 150 ns.
+     - runs/2026-12-20-hold-amplitudes, listed as
+       ``misses:peakdet_hold_small``.
+   * - 27
+     - The bleed's PMOS stack is out of saturation when the write loop has
+       stopped, because M1's gate then sits within 50 mV of vdd. Write
+       delivers 0 nA to 140 nA of bleed while the read sink always takes
+       about 245 nA, so every held value reads 0.3 mV to 4 mV high.
+     - Degrades margin (peak error 0.32 % and INL 0.12 % at ff 85 C).
+     - Take the bleed from a node whose compliance matches the read sink's,
+       or give the read sink a replica of the bleed's voltage.
+     - ``peak`` bench at five corners.
+   * - 28
+     - The ``peak`` bench's nine amplitudes miss the worst INL. Sixteen
+       amplitudes at ff 85 C give 0.173 %, with 3.5 % and 7.5 % pulses the
+       worst.
+     - Degrades margin.
+     - Row 27 first. More amplitudes in a characterisation run.
+     - Not run beyond the review's own deck.
+   * - 29
+     - The droop at ff 85 C is largest at mid amplitude, 1.80 mV at 60 %,
+       against 1.37 mV at full scale, from the input pair's tail coupling to
+       CH while ``in`` returns to the baseline.
+     - Degrades margin.
+     - Smaller input devices on CH, or a compensating capacitance.
+     - runs/2026-12-20-hold-amplitudes (50 %: 1.73 mV at ff 85 C).
+   * - 30
+     - The supply current depends on the held value: 41 uA to 43 uA at the
+       bottom of the range against 35 uA to 37 uA at full scale.
+     - Minor (the limit is 60 uA).
+     - None.
+     - runs/2026-12-20-hold-amplitudes.
+   * - 31
+     - On SG13G2 the stacks on CH leak more than planned, because their
+       middle nodes follow ``out``, which sits 5 mV to 20 mV from CH (the
+       bleed's read correction and the offset), only 0.65 kT/q at 85 C.
+       Estimated at about 140 pA against the 100 pA line.
+     - Risk to the SG13G2 droop, not simulated.
+     - Longer S1 and reset devices on SG13G2, or middle nodes tied to a node
+       that follows CH more closely.
+     - The SG13G2 ``hold`` bench, when that netlist is built.

@@ -188,20 +188,22 @@ Sizing
      - 4.43 uA
    * - input-pair tails
      - each pair alone meets K gm1 / (2 pi CH) of 12 MHz at 85 C with CH at
-       its high corner, gm from the slope factor measured at the pair's bias
-     - 5 uA (NMOS), 6 uA (PMOS)
+       its high corner, gm from the slope factor measured at the pair's bias,
+       and K reduced to 0.78 K for the NMOS pair, because M1 has little
+       voltage across it at the top of the range
+     - 6 uA (NMOS), 6 uA (PMOS)
    * - write-loop crossover
      - the weaker pair alone, CH at its high corner
      - 12.5 MHz at 85 C, 14.9 MHz at 27 C, 19.2 MHz at -40 C
    * - folding sources and sinks
      - the branch current plus half of each tail
-     - 8 uA and 9 uA
+     - 9 uA and 9 uA
    * - output stage
      - gm2 well above 3 gm1
      - 12 uA
    * - Miller capacitor
      - gm2 / CL at 2.2 times gm1 / Cc, both pairs conducting
-     - 0.73 pF (19.075 um square)
+     - 0.80 pF (20.04 um square)
    * - bleed and read sink
      - one bias unit's current over two units in series
      - 250 nA
@@ -209,21 +211,22 @@ Sizing
      - at most t_rst / (9.5 CH) at ss -40 C
      - at most 105 kOhm
 
-The currents come to 34 uA in the read phase against the plan's budget of
+The currents come to 36 uA in the read phase at full scale, and 41 uA to 43 uA
+with the held value at the bottom of the range, against the plan's budget of
 21 uA and the specification's 60 uA. The first stage carries the difference,
 because the crossover is met with each pair alone and the input pairs' gm
 falls short of the weak-inversion figure.
 
 The area is not measured until the layout exists. The hand estimate is about
-1000 um2 of MIM devices (CH 500 um2, Miller capacitor 364 um2, the lift, follower
-and release capacitors 140 um2), about 600 um2 of gate area in 199 MOS devices
+1050 um2 of MIM devices (CH 500 um2, Miller capacitor 402 um2, the lift, follower
+and release capacitors 140 um2), about 620 um2 of gate area in about 200 MOS devices
 with their dummies, which the rows draw in roughly 3000 um2, and the plan's
 3000 um2 for guard rings and channels, so about 7000 um2 against 20000 um2.
 
 Measured on the schematic
 -------------------------
 
-The figures below are signoff's, on the schematic netlist at commit 9ba71f7
+The figures below are signoff's, on the schematic netlist at commit db588dd
 (runs/2026-12-20-peakdet-sky130-schematic).
 
 .. list-table::
@@ -235,30 +238,30 @@ The figures below are signoff's, on the schematic netlist at commit 9ba71f7
      - Droop (mV)
      - Supply (uA)
    * - tt 27 C
-     - 0.248
-     - 0.034
-     - 0.80
-     - 34.07
-   * - ss -40 C
-     - 0.241
-     - 0.063
-     - 0.52
-     - 33.25
-   * - ss 85 C
-     - 0.286
+     - 0.236
      - 0.032
-     - 0.95
-     - 34.42
+     - 0.81
+     - 36.07
+   * - ss -40 C
+     - 0.226
+     - 0.055
+     - 0.53
+     - 35.18
+   * - ss 85 C
+     - 0.274
+     - 0.032
+     - 0.97
+     - 36.44
    * - ff -40 C
-     - 0.212
-     - 0.070
+     - 0.203
+     - 0.058
      - 0.68
-     - 33.51
+     - 35.46
    * - ff 85 C
-     - 0.336
-     - 0.122
-     - 1.35
-     - 34.72
+     - 0.316
+     - 0.117
+     - 1.37
+     - 36.76
    * - limit
      - 1
      - 0.25
@@ -266,14 +269,14 @@ The figures below are signoff's, on the schematic netlist at commit 9ba71f7
      - 60
 
 At tt over 40 fixed-seed samples the peak error of a half-scale pulse has a
-sigma of 0.25 mV against 1.5 mV, and the op-amp's own offset a sigma of
-5.05 mV, a ratio of 0.049 against 0.25. Every pulse reads high, by about 1 mV
+sigma of 0.215 mV against 1.5 mV, and the op-amp's own offset a sigma of
+4.62 mV, a ratio of 0.046 against 0.25. Every pulse reads high, by about 1 mV
 at the bottom of the range and 2 mV to 4 mV at full scale, which is the
 turn-off overshoot of the write loop.
 
-The two stretch rows are missed. At 50 ns peaking the error is 19 % to 40 %
+The two stretch rows are missed. At 50 ns peaking the error is 15 % to 36 %
 of the range, because the write loop's crossover is near 12 MHz. The droop
-rate at 27 C reads about 7 V/s, because the bench's second window opens 150 ns
+rate at 27 C reads about 5 V/s, because the bench's second window opens 150 ns
 after rd rises while the read loop is still settling. The leakage on CH alone
 gives about 19 mV/s at full scale (runs/2026-12-20-peakdet-benches).
 
