@@ -39,6 +39,9 @@ xr1 vdd 0 low outr1 br1 vrst zero rd zero ch1 peakdet_ch
 xr2 vdd 0 low outr2 br2 vrst zero rd zero ch2 peakdet_ch
 xr3 vdd 0 low outr3 br3 vrst zero rd zero ch3 peakdet_ch
 
+* as the benches
+.option reltol=1e-4
+
 .control
 set num_threads=1
 set numdgt=10

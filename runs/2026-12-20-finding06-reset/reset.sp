@@ -16,6 +16,9 @@ a1 %v([p1]) pulse1
 + timeoffset=11.05u amploffset=[0] amplscale=[1])
 bin in 0 v = vin_lo + (vin_hi - vin_lo) * v(p1)
 
+* as the benches
+.option reltol=1e-4
+
 .control
 set num_threads=1
 set numdgt=10

@@ -20,6 +20,9 @@ x1 vdd 0 low o1 b1 vrst zero zero rst c1 peakdet_ch
 x2 vdd 0 low o2 b2 vrst zero zero rst c2 peakdet_ch
 x3 vdd 0 low o3 b3 vrst zero zero rst c3 peakdet_ch
 
+* as the benches
+.option reltol=1e-4
+
 .control
 set num_threads=1
 set numdgt=10

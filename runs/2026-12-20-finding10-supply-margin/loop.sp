@@ -30,6 +30,9 @@ vj1 j1 0 dc 0 ac 1
 vj2 j2 0 dc 0 ac 1
 vj3 j3 0 dc 0 ac 1
 
+* as the benches
+.option reltol=1e-4
+
 .control
 set num_threads=1
 set numdgt=10

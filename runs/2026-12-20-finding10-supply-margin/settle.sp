@@ -18,10 +18,14 @@ a1 %v([p1]) pulse1
 + amploffset=[0] amplscale=[1])
 bin in 0 v = vin_lo + (vin_hi - vin_lo) * v(p1)
 
+* the figures are a few mV or less on 1.5 V, under the default reltol of 1e-3, and move with
+* the step at that tolerance
+.option reltol=1e-4
+
 .control
 set num_threads=1
 set numdgt=10
-* steps of at most 1 % of the peaking time, since a step across the peak adds to the held value
+* a finer step than the bench's, to time the settling
 tran 10n 24.8u 0 5n
 
 * ch taken against its settled value, because meas keeps only seven digits

@@ -1,4 +1,4 @@
-* input devices of the first stage in the write phase, settled at three input levels, for f_c = K gm1 / (2 pi CH)
+* input devices of the first stage in the write phase, settled at three input levels, for f_c = K gm1 / (2 pi CH), K = 2
 .include cells.spice
 
 vdd vdd 0 {vdd}
@@ -20,6 +20,9 @@ i3 vdd b3 1u
 v3 in3 0 pwl(0 {vin_lo} 1.06u {vin_lo} 4u {vin_hi})
 co3 o3 0 1p
 x3 vdd 0 in3 o3 b3 vrst wr zero rst peakdet
+
+* as the benches
+.option reltol=1e-4
 
 .control
 set num_threads=1
@@ -52,7 +55,7 @@ let ga = @m.x1.xaipb1.msky130_fd_pr__pfet_01v8[gm]
 let gb = @m.x1.xaipb2.msky130_fd_pr__pfet_01v8[gm]
 let gm_p_nn_us_1 = 1e6 * (ga[last] + gb[last])
 let gm1_us_1 = (gm_n_us_1 + gm_p_us_1 + gm_n_nn_us_1 + gm_p_nn_us_1) / 2
-let fc_mhz_1 = 4 * gm1_us_1 / (2 * pi * ch_f) * 1e-12
+let fc_mhz_1 = 2 * gm1_us_1 / (2 * pi * ch_f) * 1e-12
 print in_v_1 in_minus_ch_mv_1 gm_n_us_1 gm_p_us_1 gm_n_nn_us_1 gm_p_nn_us_1 gm1_us_1 fc_mhz_1
 let in_v_2 = v(in2)[last]
 let in_minus_ch_mv_2 = 1e3 * (v(in2)[last] - v(x2.ch)[last])
@@ -69,7 +72,7 @@ let ga = @m.x2.xaipb1.msky130_fd_pr__pfet_01v8[gm]
 let gb = @m.x2.xaipb2.msky130_fd_pr__pfet_01v8[gm]
 let gm_p_nn_us_2 = 1e6 * (ga[last] + gb[last])
 let gm1_us_2 = (gm_n_us_2 + gm_p_us_2 + gm_n_nn_us_2 + gm_p_nn_us_2) / 2
-let fc_mhz_2 = 4 * gm1_us_2 / (2 * pi * ch_f) * 1e-12
+let fc_mhz_2 = 2 * gm1_us_2 / (2 * pi * ch_f) * 1e-12
 print in_v_2 in_minus_ch_mv_2 gm_n_us_2 gm_p_us_2 gm_n_nn_us_2 gm_p_nn_us_2 gm1_us_2 fc_mhz_2
 let in_v_3 = v(in3)[last]
 let in_minus_ch_mv_3 = 1e3 * (v(in3)[last] - v(x3.ch)[last])
@@ -86,7 +89,7 @@ let ga = @m.x3.xaipb1.msky130_fd_pr__pfet_01v8[gm]
 let gb = @m.x3.xaipb2.msky130_fd_pr__pfet_01v8[gm]
 let gm_p_nn_us_3 = 1e6 * (ga[last] + gb[last])
 let gm1_us_3 = (gm_n_us_3 + gm_p_us_3 + gm_n_nn_us_3 + gm_p_nn_us_3) / 2
-let fc_mhz_3 = 4 * gm1_us_3 / (2 * pi * ch_f) * 1e-12
+let fc_mhz_3 = 2 * gm1_us_3 / (2 * pi * ch_f) * 1e-12
 print in_v_3 in_minus_ch_mv_3 gm_n_us_3 gm_p_us_3 gm_n_nn_us_3 gm_p_nn_us_3 gm1_us_3 fc_mhz_3
 .endc
 

@@ -69,6 +69,10 @@ bin in 0 v = vin_lo + (vin_hi - vin_lo) * (1.00 * v(p1) + 0.85 * v(p2) + 0.70 * 
 .csparam base = {vin_lo}
 .csparam span = {vin_hi - vin_lo}
 
+* the figures are a few mV or less on 1.5 V, under the default reltol of 1e-3, and move with
+* the step at that tolerance
+.option reltol=1e-4
+
 .control
 set numdgt=10
 * steps of at most 1 % of the peaking time, since a step across the peak adds to the held value

@@ -16,16 +16,17 @@ a1 %v([p1]) pulse1
 + timeoffset=11.05u amploffset=[0] amplscale=[1])
 bin in 0 v = vin_lo + (vin_hi - vin_lo) * v(p1)
 
+* as the benches
+.option reltol=1e-4
+
 .control
 set num_threads=1
 set numdgt=10
 save v(in) v(xdut.ch) v(xdut.md) v(xdut.lift) v(xdut.m1d) v(xdut.mid) v(xdut.x) v(xdut.dn)
 save @m.xdut.xkb1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xkb2.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xkb3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xkb4.msky130_fd_pr__pfet_01v8[id]
 tran 10n 15u 0 5n
 
-let im1 = (@m.xdut.xkb1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xkb2.msky130_fd_pr__pfet_01v8[id]
-+ + @m.xdut.xkb3.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xkb4.msky130_fd_pr__pfet_01v8[id])
+let im1 = @m.xdut.xkb1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xkb2.msky130_fd_pr__pfet_01v8[id]
 let ch_f = @c.xdut.xch.c1[capacitance]
 print ch_f
 set wr_singlescale

@@ -1,4 +1,5 @@
-* peak_ch.sp of the finding 3 run (wr 2 us after each peak) at reltol 1e-4
+* the peak bench with the lifted node's extremes over each write window, from wr rising and from 100 ns
+* later, and ch against the baseline before each pulse
 
 vdd vdd 0 {vdd}
 iref vdd ibias 1u
@@ -69,32 +70,56 @@ bin in 0 v = vin_lo + (vin_hi - vin_lo) * (1.00 * v(p1) + 0.85 * v(p2) + 0.70 * 
 .csparam base = {vin_lo}
 .csparam span = {vin_hi - vin_lo}
 
-* the second check: the same deck at reltol 1e-4
+* the figures are a few mV or less on 1.5 V, under the default reltol of 1e-3, and move with
+* the step at that tolerance
 .option reltol=1e-4
 
 .control
 set numdgt=10
-* steps of at most 1 % of the peaking time, since a step across the peak adds to the held value
+* steps of at most 1 % of the peaking time, as the bench
 tran 10n 135u 0 5n
-compose amplitude values 1.00 0.85 0.70 0.50 0.35 0.20 0.10 0.05 0.02
 
-* the true peak takes the file's peak, which is exactly 1
+* differences taken before meas, which keeps only seven digits
+let entry = v(xdut.ch) - base
 let k = 1
 while k <= 9
-  let at = 15e-6 * (k - 1) + 14.9e-6
-  meas tran held find v(out) at=$&at > /dev/null
-  let out_$&k = held
-  let true_$&k = base + span * amplitude[k - 1]
-  print out_$&k
-  print true_$&k
-  let before = 15e-6 * (k - 1) + 13.54e-6
-  meas tran chw find v(xdut.ch) at=$&before > /dev/null
-  meas tran chs find v(xdut.ch) at=$&at > /dev/null
-  let chw_$&k = chw
-  let ch_$&k = chs
-  print chw_$&k
-  print ch_$&k
+  let rise = 15e-6 * (k - 1) + 1.06e-6
+  let fall = 15e-6 * (k - 1) + 13.55e-6
+  let before = 15e-6 * (k - 1) + 11.04e-6
+  meas tran low min v(xdut.lift) from=$&rise to=$&fall > /dev/null
+  meas tran high max v(xdut.lift) from=$&rise to=$&fall > /dev/null
+  let settled = rise + 0.1e-6
+  meas tran low_late min v(xdut.lift) from=$&settled to=$&fall > /dev/null
+  meas tran high_late max v(xdut.lift) from=$&settled to=$&fall > /dev/null
+  meas tran under min entry from=$&rise to=$&before > /dev/null
+  meas tran over max entry from=$&rise to=$&before > /dev/null
+  meas tran last find entry at=$&before > /dev/null
+  let lift_min_v_$&k = low
+  let lift_max_v_$&k = high
+  let entry_min_mv_$&k = 1e3 * under
+  let entry_max_mv_$&k = 1e3 * over
+  let entry_mv_$&k = 1e3 * last
+  let lift_late_min_v_$&k = low_late
+  let lift_late_max_v_$&k = high_late
+  print lift_min_v_$&k lift_max_v_$&k lift_late_min_v_$&k lift_late_max_v_$&k
+  print entry_min_mv_$&k entry_max_mv_$&k entry_mv_$&k
   let k = k + 1
+end
+
+* the first write entry, from wr rising at 1.06 us
+compose after values 0.05 0.1 0.2 0.3 0.5 1 2 5 9.98
+let j = 0
+while j < length(after)
+  let t = 1.06e-6 + 1e-6 * after[j]
+  meas tran e find entry at=$&t > /dev/null
+  meas tran r find v(xdut.release) at=$&t > /dev/null
+  meas tran m find v(xdut.md) at=$&t > /dev/null
+  let n = j + 1
+  let first_entry_mv_$&n = 1e3 * e
+  let first_release_v_$&n = r
+  let first_md_v_$&n = m
+  print first_entry_mv_$&n first_release_v_$&n first_md_v_$&n
+  let j = j + 1
 end
 .endc
 

@@ -4,12 +4,12 @@ Finding 10 of Design review of the plan: the supply current is held by the `hold
 
 | item | value |
 |---|---|
-| commit | 594de78, benches as committed |
-| supply current | `signoff sim signoff/peakdet_sky130.toml hold --schematic -j 3` (idd_ua: VDD current plus ibias in the read phase, 10 us to 24 us) |
+| commit | db588dd, benches as committed (reltol 1e-4) |
+| supply current | `signoff sim /tmp/rv588/review.toml hold --schematic -j 4 --out /tmp/rv588/sim.hold`, the configuration a copy of `signoff/peakdet_sky130.toml` with its schematic pointing to the netlist built from db588dd (idd_ua: VDD current plus ibias in the read phase, 10 us to 24 us) |
 | netlist | `cells.spice`, the cells of that run of `build/sky130/spice/peakdet.spice` |
 | loop gain | `loop.sp`: read phase, `ch` held by an ideal source at 0.3 V, 0.9 V and 1.5 V; in a copy of the subcircuit the feedback switch's nn side (`nnf`) is a port, joined to nn by 1 MH, and nn is driven through 1 F from an AC source, so the operating point is the closed loop's and the AC loop is open. Loop gain is -v(nnf)/v(nn); phase margin is 180 degrees plus its phase at the crossover, taken continuous from 10 Hz |
-| settling | `settle.sp`: `benches/peakdet/hold.sp` writing `out` to /tmp; `settle.py` finds the last time after rd rises (4.60 us) that `out` is more than 0.1 mV from its value 10 us after rd rises |
-| simulator | ngspice-45, one thread, signoff's start-up settings, gmin 1e-15 |
+| settling | `settle.sp`: `benches/peakdet/hold.sp` with a step of at most 5 ns (the bench's is 20 ns), writing `out` to /tmp; `settle.py` finds the last time after rd rises (4.60 us) that `out` is more than 0.1 mV from its value 10 us after rd rises |
+| simulator | ngspice-45, one thread, signoff's start-up settings, gmin 1e-15, reltol 1e-4 |
 
 ```
 ./run.sh loop.sp tt ss_cold ss_hot ff_cold ff_hot
@@ -23,35 +23,37 @@ The loop is broken on the feedback side of the switch, so nn's gate capacitance 
 
 | corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| idd_ua | 24.08 | 23.53 | 24.31 | 23.72 | 24.54 |
+| idd_ua | 36.07 | 35.18 | 36.44 | 35.46 | 36.75 |
 
 Limit 60 uA. The plan's current budget is 21 uA (hinge-cells architecture, section "Budgets").
 
 ## Loop gain in the read phase, 1 pF on out
 
-| corner | ch | crossover | phase margin | loop gain at 10 Hz |
-|---|---|---|---|---|
-| tt | 0.3 V | 7.68 MHz | 80.5 deg | 90.5 dB |
-| tt | 0.9 V | 15.45 MHz | 67.1 deg | 103.5 dB |
-| tt | 1.5 V | 10.44 MHz | 71.8 deg | 99.3 dB |
-| ss_cold | 0.3 V | 8.60 MHz | 89.2 deg | 92.8 dB |
-| ss_cold | 0.9 V | 12.00 MHz | 80.6 deg | 102.4 dB |
-| ss_cold | 1.5 V | 11.21 MHz | 82.1 deg | 100.7 dB |
-| ss_hot | 0.3 V | 6.93 MHz | 84.5 deg | 89.4 dB |
-| ss_hot | 0.9 V | 15.46 MHz | 73.0 deg | 102.9 dB |
-| ss_hot | 1.5 V | 9.50 MHz | 76.6 deg | 97.5 dB |
-| ff_cold | 0.3 V | 8.95 MHz | 76.2 deg | 90.6 dB |
-| ff_cold | 0.9 V | 13.38 MHz | 64.6 deg | 101.7 dB |
-| ff_cold | 1.5 V | 11.66 MHz | 67.1 deg | 99.7 dB |
-| ff_hot | 0.3 V | 7.56 MHz | 74.7 deg | 86.5 dB |
-| ff_hot | 0.9 V | 15.63 MHz | **58.2 deg** | 100.0 dB |
-| ff_hot | 1.5 V | 10.46 MHz | 64.1 deg | 94.6 dB |
+| corner | ch | crossover | phase margin | loop gain at 10 Hz | out - ch at the operating point |
+|---|---|---|---|---|---|
+| tt | 0.3 V | 10.58 MHz | 98.5 deg | 87.7 dB | 5.60 mV |
+| tt | 0.9 V | 26.20 MHz | 77.3 deg | 104.9 dB | 2.81 mV |
+| tt | 1.5 V | 14.52 MHz | 92.3 deg | 102.3 dB | 4.15 mV |
+| ss_cold | 0.3 V | 24.64 MHz | 96.0 deg | 91.9 dB | 4.51 mV |
+| ss_cold | 0.9 V | 27.23 MHz | 82.9 deg | 105.0 dB | 3.69 mV |
+| ss_cold | 1.5 V | 25.13 MHz | 91.6 deg | 104.1 dB | 3.74 mV |
+| ss_hot | 0.3 V | 12.55 MHz | 105.6 deg | 88.6 dB | 6.13 mV |
+| ss_hot | 0.9 V | 34.94 MHz | 66.4 deg | 105.4 dB | 2.90 mV |
+| ss_hot | 1.5 V | 17.22 MHz | 95.2 deg | 101.6 dB | 4.66 mV |
+| ff_cold | 0.3 V | 10.39 MHz | 89.0 deg | 84.9 dB | 5.11 mV |
+| ff_cold | 0.9 V | 17.02 MHz | 80.0 deg | 102.1 dB | 3.12 mV |
+| ff_cold | 1.5 V | 13.83 MHz | 83.6 deg | 101.1 dB | 3.66 mV |
+| ff_hot | 0.3 V | 8.72 MHz | 86.8 deg | 82.7 dB | 6.71 mV |
+| ff_hot | 0.9 V | 21.44 MHz | 73.5 deg | 101.4 dB | 2.86 mV |
+| ff_hot | 1.5 V | 12.25 MHz | 81.2 deg | 98.4 dB | 4.57 mV |
+
+`out - ch` is the read sink's intended shift (the bleed's twin) plus the op-amp's offset, not an error by itself.
 
 ## Read settling of out to 0.1 mV
 
 | corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| after rd rises | 201 ns | 257 ns | 257 ns | 210 ns | 175 ns |
-| change of out from the `peak` bench's sample (1.29 us after rd) to 10 us after rd | 0.2 uV | 0.2 uV | 0.2 uV | 0.1 uV | 1.4 uV |
+| after rd rises | 264 ns | 329 ns | 307 ns | 233 ns | 223 ns |
+| change of out from the `peak` bench's sample (1.29 us after rd) to 10 us after rd | -0.2 uV | -0.2 uV | -0.1 uV | -0.1 uV | +0.3 uV |
 
-The supply current is 23.5 uA to 24.5 uA, far under 60 uA and 3.5 uA over the plan's budget. The phase margin misses 60 degrees at ff_hot with `ch` at 0.9 V (58.2 degrees), where both input pairs conduct; every other corner and level has 64 degrees or more. `out` settles to 0.1 mV within 257 ns of rd rising at every corner, well inside the 1.29 us before the bench samples it.
+The supply current is 35.2 uA to 36.8 uA, under 60 uA and 15.8 uA over the plan's budget. The phase margin holds 60 degrees at every corner and level, least 66.4 degrees at ss_hot with `ch` at 0.9 V, where both input pairs conduct. `out` settles to 0.1 mV within 329 ns of rd rising at every corner, inside the 1.29 us before the bench samples it, but later than the 150 ns after rd rises at which the `hold` bench's second window starts.

@@ -4,26 +4,26 @@ Finding 11 of Design review (the first review's smaller points): the write loop'
 
 | item | value |
 |---|---|
-| commit | 594de78 |
+| commit | db588dd |
 | netlist | `cells.spice`, the cells of a `signoff sim ... hold --schematic` run of `build/sky130/spice/peakdet.spice` |
 | deck | `crossover.sp`: three instances, reset until 1 us, write from 1.06 us, `in` ramping from 0.3 V to 0.3 V, 0.9 V or 1.5 V by 4 us; device gm read at 10 us |
-| simulator | ngspice-45, one thread, signoff's start-up settings, gmin 1e-15 |
+| simulator | ngspice-45, one thread, signoff's start-up settings, gmin 1e-15, reltol 1e-4 |
 
 ```
 ./run.sh crossover.sp ss_hot ff_hot
 ```
 
-gm1 is the first stage's transconductance, gm of the NMOS input device plus gm of the PMOS input device on one side (each device two units). The two sides differ slightly because the stage delivers the bleed current at balance, so gm1 is their mean. K = 4 (M1 over Md; Mn over Mdn is 1), and CH is the model's value at the corner.
+gm1 is the first stage's transconductance, gm of the NMOS input device plus gm of the PMOS input device on one side (each device two units). The two sides differ slightly because the stage delivers the bleed current at balance, so gm1 is their mean. K = 2 (M1 over Md; Mn over Mdn is 1), and CH is the model's value at the corner. 12 MHz needs gm1 of 38.2 uS at ss_hot and 33.7 uS at ff_hot with these values of CH.
 
 | corner | CH | in | in - ch | gm NMOS, ch / nn side | gm PMOS, ch / nn side | gm1 | f_c |
 |---|---|---|---|---|---|---|---|
-| ss_hot | 1.014 pF | 0.3 V | 10.28 mV | 0.05 / 0.06 uS | 14.36 / 12.68 uS | 13.57 uS | **8.52 MHz** |
-| ss_hot | 1.014 pF | 0.9 V | 4.69 mV | 16.47 / 17.77 uS | 12.77 / 12.09 uS | 29.55 uS | 18.56 MHz |
-| ss_hot | 1.014 pF | 1.5 V | 8.58 mV | 17.32 / 19.90 uS | 0.10 / 0.09 uS | 18.71 uS | **11.75 MHz** |
-| ff_hot | 0.895 pF | 0.3 V | 6.04 mV | 0.14 / 0.16 uS | 13.95 / 12.95 uS | 13.59 uS | **9.67 MHz** |
-| ff_hot | 0.895 pF | 0.9 V | 4.15 mV | 17.24 / 18.50 uS | 12.83 / 12.22 uS | 30.40 uS | 21.63 MHz |
-| ff_hot | 0.895 pF | 1.5 V | 7.65 mV | 18.05 / 20.53 uS | 0.26 / 0.23 uS | 19.54 uS | 13.90 MHz |
+| ss_hot | 1.014 pF | 0.3 V | +5.35 mV | 0.09 / 0.10 uS | 44.27 / 41.25 uS | 42.86 uS | 13.46 MHz |
+| ss_hot | 1.014 pF | 0.9 V | +0.26 mV | 48.98 / 49.17 uS | 37.68 / 37.56 uS | 86.70 uS | 27.22 MHz |
+| ss_hot | 1.014 pF | 1.5 V | +1.28 mV | 52.66 / 53.67 uS | 0.04 / 0.04 uS | 53.20 uS | 16.70 MHz |
+| ff_hot | 0.895 pF | 0.3 V | +4.82 mV | 0.23 / 0.25 uS | 44.02 / 41.29 uS | 42.89 uS | 15.26 MHz |
+| ff_hot | 0.895 pF | 0.9 V | **-5.86 mV** | 52.94 / 48.37 uS | 38.18 / 41.07 uS | 90.28 uS | 32.12 MHz |
+| ff_hot | 0.895 pF | 1.5 V | +0.79 mV | 54.52 / 55.20 uS | 0.18 / 0.18 uS | 55.04 uS | 19.58 MHz |
 
 Limit: at least 12 MHz.
 
-Where both pairs conduct the crossover is 18.6 MHz and 21.6 MHz, but where only one pair conducts it misses 12 MHz: 8.5 MHz (ss_hot) and 9.7 MHz (ff_hot) at the bottom of the range, and 11.75 MHz at the top at ss_hot. One pair alone gives 13.6 uS to 19.5 uS, against the 19.1 uS (ss_hot) and 16.9 uS (ff_hot) that 12 MHz needs with these values of CH.
+The crossover holds at every level of both corners: 13.5 MHz at the least (ss_hot, bottom of the range, PMOS pair alone) and 27 MHz to 32 MHz where both pairs conduct. One pair alone gives 42.9 uS to 55.0 uS. At ff_hot and 0.9 V the settled `ch` stands 5.86 mV above `in` after the ramp, so there the write loop overshot the ramp's end and held the excess; the other levels settle 0.3 mV to 5.4 mV below `in`.
