@@ -106,7 +106,12 @@ are a 1:1 mirror (``AMF``). The first-stage output X falls when P (CH) rises.
 The output stage is a common-source NMOS with a 12 uA PMOS source. Its gate
 ``xo`` is joined to X by a transmission gate in the read phase only and is
 held at vss otherwise, so that the output device does not load X in the write
-phase. The Miller capacitor is one MIM device in series with a triode NMOS
+phase, and a PMOS switch in series with the source opens outside the read
+phase. ``out`` is tied to ``lh`` (about 0.9 V) in reset and floats through the
+write phase, so that the read loop starts at most 0.6 V from any held value.
+With ``out`` pulled to vdd instead, a 2 % pulse drooped 2.17 mV at ss -40 C,
+because the read loop was still settling when the second window opened
+(runs/2026-12-20-hold-amplitudes as recorded at 089e53d). The Miller capacitor is one MIM device in series with a triode NMOS
 whose gate is ``rd``, which nulls the right-half-plane zero in read and
 leaves the capacitor floating in write.
 

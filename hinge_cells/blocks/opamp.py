@@ -11,7 +11,9 @@ def describe(prefix, sizes, nets):
     """Devices and match groups of the folded-cascode op-amp with complementary
     input pairs and its class-A output stage. nets maps p, n, x (first-stage
     output), gate (output-stage gate), out, enable (gate of the nulling
-    device), vbp, vcp, vcn and ibias; internal nets take the prefix."""
+    device), source_enable (gate of the switch in series with the output
+    source, low to conduct), vbp, vcp, vcn and ibias; internal nets take the
+    prefix."""
     units = sizes.units
     node = lambda part: f"{prefix.lower()}{part}"
     p, n, x, gate = nets["p"], nets["n"], nets["x"], nets["gate"]
@@ -33,7 +35,7 @@ def describe(prefix, sizes, nets):
     sources, group_sources = mirror.describe(
         f"{prefix}MP", "pmos", bias_p.w, bias_p.l, bias_p.fingers,
         [sizes.top_units, sizes.top_units, sizes.tail_p_units, sizes.output_units],
-        {"d0": top_left, "d1": top_right, "d2": tail_p, "d3": nets["out"], "g": nets["vbp"], "s": "vdd",
+        {"d0": top_left, "d1": top_right, "d2": tail_p, "d3": node("os"), "g": nets["vbp"], "s": "vdd",
          "b": "vdd"})
     bias_n = units["bias_n"]
     fold, group_fold = mirror.describe(
@@ -47,6 +49,7 @@ def describe(prefix, sizes, nets):
         mos(f"{prefix}NC1", "nmos", left, nets["vcn"], bottom_left, units["cascode_n"]),
         mos(f"{prefix}NC2", "nmos", x, nets["vcn"], bottom_right, units["cascode_n"]),
         mos(f"{prefix}NO", "nmos", nets["out"], gate, "vss", units["output"]),
+        mos(f"{prefix}PO", "pmos", nets["out"], nets["source_enable"], node("os"), units["switch_p"]),
         mos(f"{prefix}NZ", "nmos", gate, nets["enable"], node("nz"), units["nulling"]),
     ]
     side = sizes.miller_side

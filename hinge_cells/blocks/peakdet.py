@@ -47,9 +47,12 @@ def describe(kit_name="sky130", sizes=None):
 
     # op-amp with p on the hold node; its output stage sees x only in read
     amplifier, amplifier_groups = opamp.describe(
-        "A", sizes, {"p": "ch", "n": "nn", "x": "x", "gate": "xo", "out": "out", "enable": "rd", "vbp": "vbp",
-                     "vcp": "vcp", "vcn": "vcn", "ibias": "ibias"})
+        "A", sizes, {"p": "ch", "n": "nn", "x": "x", "gate": "xo", "out": "out", "enable": "rd",
+                     "source_enable": "rdb", "vbp": "vbp", "vcp": "vcp", "vcn": "vcn", "ibias": "ibias"})
     output_gate = transmission("XO", "x", "xo", "rd", "rdb", units) + [switch("XOK", "nmos", "xo", "rdb", "vss", units)]
+
+    # out rests at lh from reset on, so the read loop has at most 0.6 V to slew
+    out_rest = transmission("OP", "out", "lh", "rst", "rstb", units) + inverter("IS", "rst", "rstb", units)
 
     # lifted source node, flipped voltage follower
     lift = [mos("LR", "nmos", "lh", "lh", "vss", units["lift_ref"]),
@@ -102,8 +105,8 @@ def describe(kit_name="sky130", sizes=None):
 
     hold = plate("CH", "ch", "vss", sizes.ch_side)
 
-    devices = (bias_mirror_n + bias_mirror_p + cascode_bias + amplifier + output_gate + lift + mirror_n + mirror_p
-               + write + reset + inputs + logic + [hold])
+    devices = (bias_mirror_n + bias_mirror_p + cascode_bias + amplifier + output_gate + out_rest + lift + mirror_n
+               + mirror_p + write + reset + inputs + logic + [hold])
     groups = [group_bias_n, group_bias_p, group_write_n, group_write_p] + amplifier_groups
     return Circuit("peakdet", list(PORTS), devices, rows(devices, groups), groups)
 
