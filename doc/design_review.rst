@@ -582,7 +582,7 @@ its netlist, whose decks were not kept. The release of M1's gate clamp, the
 0.2 us and 2 us agreement,
 the read loop's small-signal stability, the transmission-gate S1 and its
 leakage, and the top of the range at ss -40 C held. The faults shown are
-below. None of them is mended yet.
+below. Row 26 was mended at b9254d9, and the others are not.
 
 .. list-table::
    :header-rows: 1
@@ -598,18 +598,19 @@ below. None of them is mended yet.
        stage's gate is held at vss, and the read loop takes 350 ns to 430 ns
        to settle. With a small held value the droop's second window opens
        while ``out`` is still slewing: a 2 % pulse droops 2.17 mV at ss -40 C.
-     - Misses droop at the bottom of the range (the specification's bench
-       holds a full-scale pulse and meets the row).
-     - Hold ``out`` near CH's level in write, or start the read loop from
-       its read bias, so that it settles within 150 ns.
-     - runs/2026-12-20-hold-amplitudes, listed as
-       ``misses:peakdet_hold_small``.
+     - Missed droop at the bottom of the range (the specification's bench
+       holds a full-scale pulse and met the row).
+     - ``out`` is tied to ``lh`` (about 0.9 V) in reset and floats through
+       write, and a switch opens the output source outside read, so that the
+       read loop starts at most 0.6 V from the held value.
+     - runs/2026-12-20-hold-amplitudes: the 2 % pulse droops 0.26 mV at
+       ss -40 C, and every amplitude meets 2 mV at every corner.
    * - 27
      - The bleed's PMOS stack is out of saturation when the write loop has
        stopped, because M1's gate then sits within 50 mV of vdd. Write
        delivers 0 nA to 140 nA of bleed while the read sink always takes
        about 245 nA, so every held value reads 0.3 mV to 4 mV high.
-     - Degrades margin (peak error 0.32 % and INL 0.12 % at ff 85 C).
+     - Degrades margin (peak error 0.31 % and INL 0.12 % at ff 85 C).
      - Take the bleed from a node whose compliance matches the read sink's,
        or give the read sink a replica of the bleed's voltage.
      - ``peak`` bench at five corners.
@@ -626,7 +627,7 @@ below. None of them is mended yet.
        CH while ``in`` returns to the baseline.
      - Degrades margin.
      - Smaller input devices on CH, or a compensating capacitance.
-     - runs/2026-12-20-hold-amplitudes (50 %: 1.73 mV at ff 85 C).
+     - runs/2026-12-20-hold-amplitudes (50 %: 1.54 mV at ff 85 C).
    * - 30
      - The supply current depends on the held value: 41 uA to 43 uA at the
        bottom of the range against 35 uA to 37 uA at full scale.

@@ -231,7 +231,7 @@ with their dummies, which the rows draw in roughly 3000 um2, and the plan's
 Measured on the schematic
 -------------------------
 
-The figures below are signoff's, on the schematic netlist at commit db588dd
+The figures below are signoff's, on the schematic netlist at commit b9254d9
 (runs/2026-12-20-peakdet-sky130-schematic).
 
 .. list-table::
@@ -244,29 +244,29 @@ The figures below are signoff's, on the schematic netlist at commit db588dd
      - Supply (uA)
    * - tt 27 C
      - 0.236
-     - 0.032
+     - 0.033
      - 0.81
-     - 36.07
+     - 35.99
    * - ss -40 C
      - 0.226
-     - 0.055
+     - 0.056
      - 0.53
-     - 35.18
+     - 35.11
    * - ss 85 C
-     - 0.274
+     - 0.273
      - 0.032
-     - 0.97
-     - 36.44
+     - 0.96
+     - 36.33
    * - ff -40 C
-     - 0.203
-     - 0.058
-     - 0.68
-     - 35.46
+     - 0.202
+     - 0.057
+     - 0.69
+     - 35.41
    * - ff 85 C
-     - 0.316
+     - 0.305
      - 0.117
-     - 1.37
-     - 36.76
+     - 1.24
+     - 36.69
    * - limit
      - 1
      - 0.25
@@ -274,14 +274,14 @@ The figures below are signoff's, on the schematic netlist at commit db588dd
      - 60
 
 At tt over 40 fixed-seed samples the peak error of a half-scale pulse has a
-sigma of 0.215 mV against 1.5 mV, and the op-amp's own offset a sigma of
-4.62 mV, a ratio of 0.046 against 0.25. Every pulse reads high, by about 1 mV
+sigma of 0.33 mV against 1.5 mV, and the op-amp's own offset a sigma of
+4.62 mV, a ratio of 0.071 against 0.25. Every pulse reads high, by about 1 mV
 at the bottom of the range and 2 mV to 4 mV at full scale, which is the
 turn-off overshoot of the write loop.
 
 The two stretch rows are missed. At 50 ns peaking the error is 15 % to 36 %
 of the range, because the write loop's crossover is near 12 MHz. The droop
-rate at 27 C reads about 5 V/s, because the bench's second window opens 150 ns
+rate at 27 C reads about 2 V/s, because the bench's second window opens 150 ns
 after rd rises while the read loop is still settling. The leakage on CH alone
 gives about 19 mV/s at full scale (runs/2026-12-20-peakdet-benches).
 

@@ -81,30 +81,30 @@ XAMPC9 atp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2
 XAMPC10 atp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2
 XAMPC11 atp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2
 XAMPC12 atp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2
-XAMPD1 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2
-XAMPD2 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2
-XAMPD3 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2
-XAMPD4 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2
-XAMPD5 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2
-XAMPD6 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2
-XAMPD7 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2
-XAMPD8 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2
-XAMPD9 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2
-XAMPD10 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2
-XAMPD11 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2
-XAMPD12 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2
-XAMPD13 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2
-XAMPD14 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2
-XAMPD15 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2
-XAMPD16 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2
-XAMPD17 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2
-XAMPD18 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2
-XAMPD19 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2
-XAMPD20 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2
-XAMPD21 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2
-XAMPD22 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2
-XAMPD23 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2
-XAMPD24 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2
+XAMPD1 aos vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2
+XAMPD2 aos vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2
+XAMPD3 aos vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2
+XAMPD4 aos vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2
+XAMPD5 aos vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2
+XAMPD6 aos vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2
+XAMPD7 aos vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2
+XAMPD8 aos vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2
+XAMPD9 aos vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2
+XAMPD10 aos vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2
+XAMPD11 aos vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2
+XAMPD12 aos vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2
+XAMPD13 aos vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2
+XAMPD14 aos vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2
+XAMPD15 aos vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2
+XAMPD16 aos vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2
+XAMPD17 aos vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2
+XAMPD18 aos vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2
+XAMPD19 aos vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2
+XAMPD20 aos vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2
+XAMPD21 aos vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2
+XAMPD22 aos vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2
+XAMPD23 aos vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2
+XAMPD24 aos vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2
 XAMPX1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1
 XAMPX2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1
 XAMFA1 afbl axl vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2
@@ -151,11 +151,16 @@ XAPC2 x vcp aftr vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2
 XANC1 axl vcn afbl vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2
 XANC2 x vcn afbr vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2
 XANO out xo vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4
+XAPO out rdb aos vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 XANZ xo rd anz vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 nf=1
 XACC anz out sky130_fd_pr__cap_mim_m3_1 w=20.04 l=20.04
 XXON x rd xo vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 XXOP x rdb xo vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 XXOK xo rdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
+XOPN out rst lh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
+XOPP out rstb lh vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
+XISN rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
+XISP rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 XLR lh lh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1
 XLF fv lh lift vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2
 XLS lift fv vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2

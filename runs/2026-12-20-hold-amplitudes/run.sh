@@ -1,5 +1,4 @@
 #!/bin/sh
-# hold at 2 %, 20 % and 50 % of the range at the five corners, through a scratch configuration
 set -e
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
@@ -10,5 +9,5 @@ for amplitude in 2 20 50; do
 done
 cd "$root"
 for amplitude in 2 20 50; do
-  signoff sim "$config" hold$amplitude --schematic | grep -E "^hold$amplitude "
+  signoff sim "$config" hold$amplitude --schematic --out /tmp/hold-amplitudes/sim.hold$amplitude | grep -E "^hold$amplitude "
 done

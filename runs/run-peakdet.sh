@@ -1,11 +1,19 @@
 #!/bin/sh
 set -e
-here=$(cd "$(dirname "$0")" && pwd)
-root=$(cd "$here/../.." && pwd)
-deck=$1
-shift
+if [ $# -lt 3 ]; then
+  echo "usage: $0 FOLDER DECK CORNER..." >&2
+  exit 2
+fi
+root=$(cd "$(dirname "$0")/.." && pwd)
+here=$(cd "$1" && pwd)
+deck=$2
+shift 2
+for file in "$here/cells.spice" "$here/$deck"; do
+  [ -f "$file" ] || { echo "$file: missing" >&2; exit 1; }
+done
 
 for corner in "$@"; do
+  [ -f "$here/corners/$corner.sp" ] || { echo "$here/corners/$corner.sp: missing" >&2; exit 1; }
   work=/tmp/hinge-runs/$(basename "$here")/${deck%.sp}/$corner
   mkdir -p "$work"
   cp "$here/cells.spice" "$work/cells.spice"

@@ -4,16 +4,17 @@ The specification's `hold` bench holds a full-scale pulse. This run holds pulses
 
 | item | value |
 |---|---|
-| commit | db588dd |
-| command | `./run.sh` (a scratch configuration in /tmp that adds the three decks to `signoff/peakdet_sky130.toml`, then `signoff sim ... --schematic` for each) |
+| commit | b9254d9 |
+| command | `runs/2026-12-20-hold-amplitudes/run.sh` (a scratch configuration in /tmp that adds the three decks to `signoff/peakdet_sky130.toml`, then `signoff sim ... --schematic --out /tmp/...` for each) |
+| this run | the same three benches (`hold2`, `hold20`, `hold50`) of /tmp/pd9254/review.toml, run in a `git archive b9254d9` (/tmp/pd9254/src) with the schematic pointing to the netlist built there |
 
 | amplitude | figure | tt | ss -40 C | ss 85 C | ff -40 C | ff 85 C | limit |
 |---|---|---|---|---|---|---|---|
-| 2 % | droop_mv | 0.46 | **2.17** | 0.46 | 0.83 | 0.33 | 2 |
-| 2 % | idd_ua | 42.30 | 41.23 | 42.75 | 41.56 | 43.11 | 60 |
-| 20 % | droop_mv | 0.50 | 1.37 | 0.52 | 0.65 | 0.78 | 2 |
-| 20 % | idd_ua | 42.25 | 41.15 | 42.71 | 41.50 | 43.08 | 60 |
-| 50 % | droop_mv | 1.22 | 1.45 | 1.40 | 1.32 | 1.73 | 2 |
-| 50 % | idd_ua | 40.72 | 36.08 | 42.18 | 37.63 | 42.89 | 60 |
+| 2 % | droop_mv | 0.36 | 0.26 | 0.34 | 0.33 | 0.41 | 2 |
+| 2 % | idd_ua | 42.21 | 41.11 | 42.66 | 41.46 | 43.04 | 60 |
+| 20 % | droop_mv | 0.50 | 0.55 | 0.51 | 0.50 | 0.52 | 2 |
+| 20 % | idd_ua | 42.18 | 41.04 | 42.64 | 41.42 | 43.03 | 60 |
+| 50 % | droop_mv | 1.22 | 0.78 | 1.39 | 0.92 | 1.54 | 2 |
+| 50 % | idd_ua | 40.68 | 36.01 | 42.14 | 37.58 | 42.87 | 60 |
 
-The 2 % pulse at ss -40 C misses the droop limit. The droop there is the second window, which opens 150 ns after rd rises: `out` has waited at vdd through the write phase and is still slewing down to the held value when the window opens, and its settling moves CH through the input pair. This run does not separate the settling from the leakage. The case is listed as `misses:peakdet_hold_small` in `signoff/pending`. The supply current is highest with a low held value, where both the read sink and the PMOS input pair conduct.
+Every amplitude meets the 2 mV droop limit at every corner. The 2 % pulse at ss -40 C, which drooped 2.17 mV at db588dd (as recorded at 089e53d), now droops 0.26 mV, with `out` waiting at `lh` (about 0.9 V) from reset in place of vdd; this run does not time the read loop's settling on the small pulse itself. The largest droop is now 1.54 mV, the 50 % pulse at ff 85 C (1.73 mV before). The row `misses:peakdet_hold_small` was taken out of `signoff/pending`. The supply current is highest with a low held value, where both the read sink and the PMOS input pair conduct.
