@@ -576,13 +576,14 @@ design, and the trials a fourth.
        in reset.
      - ``peak`` bench at ff 85 C (runs/2026-12-20-peakdet-sky130-schematic).
 
-The design at db588dd was reviewed once more by a reviewer with only the
+The design at 9ba71f7 was reviewed once more by a reviewer with only the
 requirements, the plan and a description of the design, with ngspice runs of
 its netlist, whose decks were not kept. The release of M1's gate clamp, the
-0.2 us and 2 us agreement,
-the read loop's small-signal stability, the transmission-gate S1 and its
-leakage, and the top of the range at ss -40 C held. The faults shown are
-below. Row 26 was mended at b9254d9, and the others are not.
+0.2 us and 2 us agreement, the read loop's small-signal stability, the
+transmission-gate S1 and its leakage, and the top of the range at ss -40 C
+held. The faults shown are below. Row 26 was mended at b9254d9 and measured
+again, and that change was not reviewed once more. The other rows are not
+mended.
 
 .. list-table::
    :header-rows: 1
