@@ -276,8 +276,11 @@ The figures below are signoff's, on the schematic netlist at commit b9254d9
 At tt over 40 fixed-seed samples the peak error of a half-scale pulse has a
 sigma of 0.33 mV against 1.5 mV, and the op-amp's own offset a sigma of
 4.62 mV, a ratio of 0.071 against 0.25. Every pulse reads high, by about 1 mV
-at the bottom of the range and 2 mV to 4 mV at full scale, which is the
-turn-off overshoot of the write loop.
+at the bottom of the range and 2 mV to 4 mV at full scale. The part that grows
+with the amplitude is the turn-off overshoot of the write loop, and most of
+the rest is the bleed's PMOS stack, which is out of saturation when the loop
+has stopped and so passes less than the read sink takes (design review,
+row 27).
 
 The two stretch rows are missed. At 50 ns peaking the error is 15 % to 36 %
 of the range, because the write loop's crossover is near 12 MHz. The droop
