@@ -111,9 +111,11 @@ phase. ``out`` is tied to ``lh`` (about 0.9 V) in reset and floats through the
 write phase, so that the read loop starts at most 0.6 V from any held value.
 With ``out`` pulled to vdd instead, a 2 % pulse drooped 2.17 mV at ss -40 C,
 because the read loop was still settling when the second window opened
-(runs/2026-12-20-hold-amplitudes as recorded at 089e53d). The Miller capacitor is one MIM device in series with a triode NMOS
-whose gate is ``rd``, which nulls the right-half-plane zero in read and
-leaves the capacitor floating in write.
+(runs/2026-12-20-hold-amplitudes as recorded at 089e53d).
+
+The Miller capacitor is one MIM device in series with a triode NMOS whose
+gate is ``rd``, which nulls the right-half-plane zero in read and leaves the
+capacitor floating in write.
 
 Write path
 ----------
@@ -286,7 +288,8 @@ The two stretch rows are missed. At 50 ns peaking the error is 15 % to 36 %
 of the range, because the write loop's crossover is near 12 MHz. The droop
 rate at 27 C reads about 2 V/s, because the bench's second window opens 150 ns
 after rd rises while the read loop is still settling. The leakage on CH alone
-gives about 19 mV/s at full scale (runs/2026-12-20-peakdet-benches).
+gives about 15 mV/s at full scale and 214 mV/s at the bottom of the range
+(runs/2026-12-20-finding05-gmin).
 
 Testbenches
 -----------
