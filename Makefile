@@ -1,11 +1,18 @@
-PYTHON ?= $(firstword $(wildcard .venv/bin/python) python3)
+VENV = .venv
+PYTHON = $(VENV)/bin/python
 KITS = sky130 sg13g2
 CONFIGS = $(patsubst signoff/%.toml,%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
 .PHONY: all check test signoff crosscheck layoutcheck lock $(addprefix signoff-,$(CONFIGS))
 
-all:
+all: $(VENV)/installed
 	for kit in $(KITS); do $(PYTHON) -m hinge_cells.build --kit $$kit || exit 1; done
+
+# the pinned packages of pyproject.toml, the project editable with its test extra
+$(VENV)/installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -e ".[test]"
+	touch $@
 
 test: all
 	$(PYTHON) -m pytest -q
@@ -19,7 +26,7 @@ $(addprefix signoff-,$(CONFIGS)): signoff-%:
 
 # the pair's Monte Carlo sigma against each kit's matching coefficients, every kit even when one fails,
 # and the peak bench at tt against the ideal-switch bench
-crosscheck:
+crosscheck: $(VENV)/installed
 	status=0; \
 	for kit in $(KITS); do \
 		$(PYTHON) -m hinge_cells.pelgrom build/signoff/hinge_$$kit/report.json --extracted --kit $$kit || status=1; \
@@ -29,7 +36,7 @@ crosscheck:
 	exit $$status
 
 # centroids, dummies and guard rings of every built cell with a match file, on every kit
-layoutcheck:
+layoutcheck: $(VENV)/installed
 	status=0; \
 	for kit in $(KITS); do \
 		for match in build/$$kit/gds/*.match.json; do \

@@ -12,7 +12,9 @@ The netlist and the layout are written by two separate writers from the same `Ci
 | `make check` | runs pytest, then the layout check, then `signoff run` on every configuration in `signoff/` (two at a time), then holds the pair's Monte Carlo sigma against the kit's matching coefficients and the peak detector's held peaks against the ideal bench (`make crosscheck`), then prints `signoff/pending` |
 | `make layoutcheck` | checks the centroids, dummies and guard rings of every built cell that has a match file, on every kit (`doc/layoutcheck.rst`) |
 
-`.ci/run` installs the pinned Python packages into `.venv` and runs both commands. It needs `make` and `patch`, which it installs from Debian when they are missing.
+The first `make` on a fresh clone creates the virtual environment `.venv` in the clone with `python3 -m venv` (Python 3.11 or newer) and installs into it, from PyPI, the pinned packages of `pyproject.toml`: klayout, numpy and pytest, with the project itself in editable mode. It does so again whenever `pyproject.toml` is newer than the stamp `.venv/installed`, and every target runs that interpreter. On a fresh clone with an empty HOME on 2 cores the first `make` took TIME_MAKE s and `make check` TIME_CHECK s (runs/RUN_NAME).
+
+`.ci/run` installs `make` and `patch` from Debian when they are missing, stops if one of the tools below is missing, and then runs exactly `make` and `make check`.
 
 The project needs these tools on the machine: `signoff`, Magic, Netgen, ngspice and KLayout, with the kits under `$PDK_ROOT`. `signoff` is the project's sign-off. It runs the kit's DRC and LVS, extracts parasitics, runs the benches on the extracted netlists over the corners and holds each figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on rows of `signoff/pending`, which lists every figure not yet met and every part not yet built.
 
