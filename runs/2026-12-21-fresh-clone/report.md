@@ -1,0 +1,13 @@
+# First make and make check on a fresh clone
+
+`.ci/run` on a fresh clone of commit 19a940b with no `.venv`, an empty HOME and two of the machine's eight cores (`taskset -c 0,1`). The clone lay beside `shared/`, as CI's does. `.ci/run` prints the time of each of the two commands.
+
+| step | time | what it did |
+|---|---|---|
+| `make` | 17 s | created `.venv` with `python3 -m venv` (Python 3.11.7), installed klayout 0.30.12, numpy 2.4.6, pytest 9.0.2 and the project (editable) from PyPI, touched `.venv/installed`, built both kits' netlists and layouts |
+| `make check` | 930 s | pytest (705 passed, 2 xfailed, 70 s), the layout check, the three sign-off configurations two at a time, the cross-checks and the pending list |
+| `.ci/run` in all | 947 s | exit 0 |
+
+The second `make`, inside `make check`, found `.venv/installed` newer than `pyproject.toml` and installed nothing. The pip download took a few seconds of the 17 s; a slower link to PyPI lengthens the first `make` alone.
+
+Sign-off verdicts in the same run: hinge_sky130 and hinge_sg13g2 SIGNOFF PASS, peakdet_sky130 SIGNOFF OPEN on its pending rows only; the cross-checks passed.
