@@ -21,11 +21,11 @@ def main(argv=None):
         layout.write(circuit, kit, gds / f"{circuit.name}.gds")
         print(f"{kit.name} {circuit.name}")
 
-    # blocks whose layout is not drawn yet get their netlist only
     if kit.name in peakdet_design.FACTS:
         circuit = peakdet.describe(kit.name)
         netlist.write(circuit, kit, spice / f"{circuit.name}.spice")
-        print(f"{kit.name} {circuit.name} (netlist)")
+        layout.write(circuit, kit, gds / f"{circuit.name}.gds")
+        print(f"{kit.name} {circuit.name}")
 
 
 if __name__ == "__main__":

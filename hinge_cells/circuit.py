@@ -65,6 +65,23 @@ class MatchGroup:
 class Row:
     items: list
     ring: str = ""
+    name: str = ""
+
+
+@dataclass
+class Floorplan:
+    """Tiers of rows by name from the bottom up (a group row is named after
+    its group, a row of one device after the device), the space between tiers
+    in um, the nets of the substrate's tap and of the supply, the inner nets
+    that get a name in the top cell for probing, and the pitch in um of the
+    contacts in the guard rings and of the vias on the plates, where it is
+    wider than their least pitch."""
+    tiers: list
+    spacing: float
+    substrate: str
+    supply: str
+    probes: list = field(default_factory=list)
+    contact_pitch: float = 0.0
 
 
 @dataclass
@@ -74,6 +91,7 @@ class Circuit:
     devices: list
     rows: list
     groups: list = field(default_factory=list)
+    floorplan: Floorplan | None = None
 
     def __post_init__(self):
         names = [device.name for device in self.devices]

@@ -52,13 +52,17 @@ class Canvas:
         return self.implant(kind, grow(diff, side, end))
 
     def label(self, metal, text, box):
+        self.text(metal, text, box)
+        layer, datatype = self.kit.pins[metal]
+        self.cell.shapes(self.layout.layer(layer, datatype)).insert(box)
+
+    def text(self, metal, text, box):
+        """A net's name at the centre of box, with no pin shape."""
         layer, datatype = self.kit.labels[metal]
         centre = box.center()
         x = self.kit.down(centre.x)
         y = self.kit.down(centre.y)
         self.cell.shapes(self.layout.layer(layer, datatype)).insert(db.Text(text, db.Trans(x, y)))
-        layer, datatype = self.kit.pins[metal]
-        self.cell.shapes(self.layout.layer(layer, datatype)).insert(box)
 
 
 def grow(box, dx, dy=None):
@@ -66,10 +70,11 @@ def grow(box, dx, dy=None):
     return db.Box(box.left - dx, box.bottom - dy, box.right + dx, box.top + dy)
 
 
-def cut_array(kit, cut, region):
+def cut_array(kit, cut, region, pitch=None):
+    """Cuts in region at their least pitch, or at `pitch` in nm where that is wider."""
     size = kit.rule(cut.size)
-    space = kit.rule(cut.space)
-    pitch = size + space
+    pitch = max(size + kit.rule(cut.space), pitch or 0)
+    space = pitch - size
     nx = (region.width() + space) // pitch
     ny = (region.height() + space) // pitch
     if nx < 1 or ny < 1:
@@ -103,9 +108,10 @@ def enlarge_to_area(kit, layer, box, along):
     return db.Box(box.left, box.bottom - extra, box.right, box.top + extra)
 
 
-def stack(canvas, base, region, along, path=None):
+def stack(canvas, base, region, along, path=None, pitch=None):
     """Cuts from base up through path (the kit's metal path by default), the
-    first cut bodies inside region, the end enclosures taken along `along`.
+    first cut bodies inside region, the end enclosures taken along `along`,
+    at least `pitch` nm apart where given.
     Returns the drawn box of every conductor, keyed by layer."""
     kit = canvas.kit
     drawn = {}
@@ -118,7 +124,7 @@ def stack(canvas, base, region, along, path=None):
             side, end = (kit.rule(rule) for rule in cut.lower_enclosure[lower])
             below = drawn[lower]
             region = grow(below, -end, -side) if along == "x" else grow(below, -side, -end)
-        cuts = cut_array(kit, cut, region)
+        cuts = cut_array(kit, cut, region, pitch)
         for box in cuts:
             canvas.box(cut.layer, box)
         side, end = (kit.rule(rule) for rule in cut.upper_enclosure)

@@ -3,6 +3,7 @@ from importlib import import_module
 
 import klayout.db as db
 
+from hinge_cells import floorplan
 from hinge_cells.circuit import TERMINALS
 from hinge_cells.devices import mim, mos
 from hinge_cells.draw import Canvas, bounds
@@ -24,6 +25,8 @@ def draw_group(layout, kit, circuit, group, ring, name):
 
 
 def build(circuit, kit):
+    if circuit.floorplan is not None:
+        return floorplan.build(circuit, kit)
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(circuit.name)
@@ -88,8 +91,15 @@ def match(circuit, kit):
     return {"cell": circuit.name, "kit": kit.name, "grid_nm": kit.grid_nm, "groups": groups, "rings": rings}
 
 
-def match_text(circuit, kit):
-    body = json.dumps(match(circuit, kit), indent=1)
+def match_text(circuit, kit, built=None):
+    intent = match(circuit, kit)
+    if built is not None and circuit.floorplan is not None:
+        # in a block, each group's units are told from loose devices on its nets by where they lie
+        cells = {built.cell(instance.cell_index).name: instance.bbox() for instance in built.top_cell().each_inst()}
+        for group in intent["groups"]:
+            box = cells[f"{circuit.name}_{group['name']}"]
+            group["region"] = [box.left, box.bottom, box.right, box.top]
+    body = json.dumps(intent, indent=1)
     first = json.dumps({"generated": f"written by hinge_cells.layout from the description of {circuit.name}"})
     return first[:-1] + ",\n" + body[1:].lstrip("\n") + "\n"
 
@@ -99,5 +109,5 @@ def write(circuit, kit, path):
     layout.write(str(path))
     if circuit.groups:
         with open(str(path).removesuffix(".gds") + ".match.json", "w") as handle:
-            handle.write(match_text(circuit, kit))
+            handle.write(match_text(circuit, kit, layout))
     return layout

@@ -125,8 +125,14 @@ def read_match(path):
 
 
 def read_group(path, group, names):
-    if not isinstance(group, dict) or set(group) != GROUP_FIELDS:
-        raise InputError(f"match file {path}: a group must have exactly {', '.join(sorted(GROUP_FIELDS))}")
+    if not isinstance(group, dict) or set(group) - {"region"} != GROUP_FIELDS:
+        raise InputError(f"match file {path}: a group must have exactly {', '.join(sorted(GROUP_FIELDS))},"
+                         f" and may have a region")
+    region = group.get("region", [0, 0, 1, 1])
+    if (not isinstance(region, list) or len(region) != 4 or not all(type(value) is int for value in region)
+            or region[0] >= region[2] or region[1] >= region[3]):
+        raise InputError(f"match file {path}: the region of group {group['name']!r} is not [left, bottom, right,"
+                         f" top] in nm")
     name = group["name"]
     if not isinstance(name, str) or not name or name in names:
         raise InputError(f"match file {path}: group name {name!r} is empty, not text or used twice")
@@ -392,8 +398,11 @@ def claim(drawn, report, group, units):
             raise InputError(f"group {group['name']}: the GDS has no net {member}")
         keys[member] = net
     members = {member: [] for member in keys}
+    inside = db.Box(*group["region"]) if "region" in group else None
     for unit in units:
         if unit.device != group["device"]:
+            continue
+        if inside is not None and not inside.contains(unit.centre):
             continue
         found = claims(unit, group["kind"], keys)
         if len(found) > 1:
@@ -410,7 +419,8 @@ def claim(drawn, report, group, units):
 def check_group(drawn, report, group, members, claimed, units, rows):
     """Centroids and dummies of one group. claimed holds the units of every group."""
     member_of = {unit: member for member, found in members.items() for unit in found}
-    mine = [unit for unit in units if unit.device == group["device"]]
+    inside = db.Box(*group["region"]) if "region" in group else None
+    mine = [unit for unit in units if unit.device == group["device"] and (inside is None or inside.contains(unit.centre))]
     if group["kind"] == "caps":
         bottoms = {unit.nets["bot"] for unit in member_of}
         if len(bottoms) != 1 or None in bottoms:

@@ -431,6 +431,10 @@ BAD_MATCHES = {
     "grid not the kit's": lambda match: match.update(grid_nm=10),
     "ring of an unknown group": lambda match: match["rings"][0].update(encloses=["Q"]),
     "ring of a list": lambda match: match["rings"][0].update(encloses=[["P"]]),
+    "region of three numbers": lambda match: match["groups"][0].update(region=[0, 0, 1000]),
+    "region inside out": lambda match: match["groups"][0].update(region=[1000, 0, 0, 1000]),
+    "region of text": lambda match: match["groups"][0].update(region=["0", "0", "1000", "1000"]),
+    "region round no unit": lambda match: match["groups"][0].update(region=[-9000, -9000, -8000, -8000]),
 }
 
 
@@ -481,6 +485,14 @@ def test_match_not_json_is_bad_input(tmp_path, good, capsys):
     path = tmp_path / "broken.match.json"
     path.write_text('{"cell": "pair_nmos", "kit": ')
     expect_bad_input(gds, path, capsys)
+
+
+def test_a_region_round_the_whole_group_passes(tmp_path, good):
+    gds, _, match = good
+    match["groups"][0]["region"] = [-100000, -100000, 100000, 100000]
+    path = tmp_path / "region.match.json"
+    path.write_text(json.dumps(match))
+    assert layoutcheck.check(gds, path).passed
 
 
 def test_unit_claimed_by_no_member_fails(tmp_path):

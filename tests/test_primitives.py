@@ -220,12 +220,16 @@ def test_row_refuses_two_rows():
         layout.build(circuit, KIT)
 
 
-def test_row_refuses_a_source_on_the_ring():
-    nets = {port: port for port in pair.PORTS} | {"s": "b"}
-    devices, group = pair.describe("P", "nmos", 1.0, 0.5, 2, nets)
-    circuit = Circuit("bad", ["da", "db", "ga", "gb", "b"], devices, [Row(["P"], ring="b")], [group])
-    with pytest.raises(DrawError, match="source is the ring net"):
-        layout.build(circuit, KIT)
+def test_row_ties_a_source_on_the_ring_to_the_ring():
+    nets = {"d0": "d0", "d1": "d1", "g": "g", "s": "b", "b": "b"}
+    devices, group = mirror.describe("M", "nmos", 2.0, 1.0, 2, [1, 4], nets)
+    circuit = Circuit("tied", ["d0", "d1", "g", "b"], devices, [Row(["M"], ring="b")], [group])
+    built = layout.build(circuit, KIT)
+    li = db.Region(built.top_cell().begin_shapes_rec(built.layer(*KIT.layer("li1")))).merged()
+    diff = db.Region(built.top_cell().begin_shapes_rec(built.layer(*KIT.layer("diff")))).merged()
+    ring = max(li.each(), key=lambda polygon: polygon.bbox().area())
+    # six source columns on the ring; five drain columns and five gate contacts apart
+    assert len(db.Region(ring).interacting(diff)) and li.count() == 1 + 5 + 5
 
 
 def test_row_refuses_members_on_two_sources():

@@ -1,6 +1,6 @@
 from hinge_cells.blocks import opamp
 from hinge_cells.blocks.opamp import mos
-from hinge_cells.circuit import Circuit, Device, Row
+from hinge_cells.circuit import Circuit, Device, Floorplan, Row
 from hinge_cells.design import peakdet as design
 from hinge_cells.primitives import mirror
 
@@ -108,7 +108,13 @@ def describe(kit_name="sky130", sizes=None):
     devices = (bias_mirror_n + bias_mirror_p + cascode_bias + amplifier + output_gate + out_rest + lift + mirror_n
                + mirror_p + write + reset + inputs + logic + [hold])
     groups = [group_bias_n, group_bias_p, group_write_n, group_write_p] + amplifier_groups
-    return Circuit("peakdet", list(PORTS), devices, rows(devices, groups), groups)
+    return Circuit("peakdet", list(PORTS), devices, rows(devices, groups), groups, FLOORPLAN)
+
+
+# tiers from the bottom up
+FLOORPLAN = Floorplan([["AMF", "BN", "W", "AIN"], ["nmos", "CH", "ACC", "CL", "CS", "CF"], ["pmos", "BP", "K", "AIP"],
+                       ["AMP"]], spacing=1.5, substrate="vss", supply="vdd", probes=["ch"],
+                      contact_pitch=2.0)
 
 
 def rows(devices, groups):
@@ -120,5 +126,5 @@ def rows(devices, groups):
     grouped = {unit for group in groups for unit in group.units()}
     loose = [device for device in devices if device.name not in grouped]
     for kind in ("nmos", "pmos"):
-        placed.append(Row([device.name for device in loose if device.kind == kind], ring=ring[kind]))
+        placed.append(Row([device.name for device in loose if device.kind == kind], ring=ring[kind], name=kind))
     return placed + [Row([device.name]) for device in loose if device.kind == "mim"]

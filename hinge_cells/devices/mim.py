@@ -9,7 +9,7 @@ def check(kit, w, l):
     kit.check_mim(w, l)
 
 
-def draw(layout, kit, w, l, name):
+def draw(layout, kit, w, l, name, via_pitch=None):
     check(kit, w, l)
     cell = layout.create_cell(name)
     canvas = Canvas(layout, cell, kit)
@@ -25,7 +25,7 @@ def draw(layout, kit, w, l, name):
     # top plate through the via array
     cut = kit.cuts[stack["via"]]
     side, _ = (kit.rule(rule) for rule in cut.lower_enclosure[stack["dielectric"]])
-    cuts = cut_array(kit, cut, grow(plate, -side))
+    cuts = cut_array(kit, cut, grow(plate, -side), via_pitch)
     for box in cuts:
         canvas.box(cut.layer, box)
     top = grow(bounds(cuts), kit.rule(cut.upper_enclosure[0]))

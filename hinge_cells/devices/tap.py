@@ -11,8 +11,9 @@ def width(kit):
     return kit.up(max(kit.rule(first.size) + 2 * side, kit.rule("diff.width")))
 
 
-def draw(canvas, kind, box, along, keep_clear=0):
-    """A contacted tap strip. keep_clear leaves the strip's ends free of cuts."""
+def draw(canvas, kind, box, along, keep_clear=0, pitch=None):
+    """A contacted tap strip. keep_clear leaves the strip's ends free of cuts,
+    and pitch spaces the cuts wider than their least pitch."""
     kit = canvas.kit
     if kind not in KINDS:
         raise ValueError(f"unknown tap kind {kind!r}: use ptap or ntap")
@@ -29,4 +30,4 @@ def draw(canvas, kind, box, along, keep_clear=0):
         middle = (box.left + box.right) // 2
         region = db.Box(kit.down(middle - contact // 2), box.bottom + end + keep_clear,
                         kit.down(middle - contact // 2) + contact, box.top - end - keep_clear)
-    return stack(canvas, "tap", region, along)
+    return stack(canvas, "tap", region, along, pitch=pitch)

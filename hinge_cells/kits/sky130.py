@@ -80,6 +80,7 @@ RULES = {
     "capm.5": 0.14,
     "capm.8": 0.14,
     "capm.11": 0.5,
+    "capm.2b": 1.2,
 }
 
 ROLES = {
@@ -119,6 +120,7 @@ ROLES = {
     "mim.bottom_enclosure": "capm.3",
     "mim.via_enclosure": "capm.4",
     "mim.bottom_metal_space": "capm.11",
+    "mim.unrelated_metal_space": "capm.2b",
 }
 
 LAYERS = {

@@ -16,8 +16,9 @@ def clearance(kit):
                       kit.rule("met1.space"), kit.rule("poly.tap_space"), implant))
 
 
-def draw(canvas, kind, enclosed):
-    """Closed ring of tap around `enclosed`, its four sides overlapping at the corners.
+def draw(canvas, kind, enclosed, pitch=None):
+    """Closed ring of tap around `enclosed`, its four sides overlapping at the
+    corners, its contacts at least `pitch` nm apart where given.
 
     Returns the metal 1 boxes of the sides and the outer box of the ring."""
     kit = canvas.kit
@@ -32,7 +33,8 @@ def draw(canvas, kind, enclosed):
         "left": (db.Box(outer.left, outer.bottom, inner.left, outer.top), "y", corner),
         "right": (db.Box(inner.right, outer.bottom, outer.right, outer.top), "y", corner),
     }
-    drawn = {name: tap.draw(canvas, kind, box, along, keep_clear) for name, (box, along, keep_clear) in sides.items()}
+    drawn = {name: tap.draw(canvas, kind, box, along, keep_clear, pitch)
+             for name, (box, along, keep_clear) in sides.items()}
 
     # close the conductors over the corners
     for layer in list(drawn["left"]):

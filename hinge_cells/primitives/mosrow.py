@@ -30,6 +30,7 @@ class Row:
     """A drawn group of matched units and its port pins, {net: (layer, box)}."""
     cell: db.Cell
     pins: dict = field(default_factory=dict)
+    trunks: list = field(default_factory=list)
 
 
 def geometry(kit, w, l):
@@ -85,12 +86,12 @@ def gate_bar(canvas, geo, left, right, centre_y, neighbour_gap):
                        right, centre_y + geo.contact // 2 + poly_side)
 
 
-def contact_bar(canvas, geo, bar, centre_y, path=None):
+def contact_bar(canvas, geo, bar, centre_y, path=None, pitch=None):
     kit = canvas.kit
     first = kit.cuts[kit.metal_path[0]]
     _, poly_end = (kit.rule(rule) for rule in first.lower_enclosure["poly"])
     region = db.Box(bar.left + poly_end, centre_y - geo.contact // 2, bar.right - poly_end, centre_y + geo.contact // 2)
-    drawn = stack(canvas, "poly", region, "x", path)
+    drawn = stack(canvas, "poly", region, "x", path, pitch)
     if kit.poly_marker:
         cuts = [box for box in _shapes(canvas, first.layer) if box.inside(bar)]
         marker = grow(bounds(cuts), kit.rule("contact.poly_marker_enclosure"))
@@ -105,9 +106,10 @@ def _shapes(canvas, name):
     return [shape.box for shape in canvas.cell.shapes(canvas.index(name)).each() if shape.is_box()]
 
 
-def unit_cell(layout, kit, geo, fingers, name):
+def unit_cell(layout, kit, geo, fingers, name, pitch=None):
     """Unit of `fingers` gates with a source column at both ends, its origin on
-    the left source column. Neighbouring units share their end columns."""
+    the left source column, its gate contacts at least `pitch` nm apart where
+    given. Neighbouring units share their end columns."""
     if fingers % 2:
         raise DrawError(f"a row unit needs an even finger count, so that both ends are sources, not {fingers}")
     cell = layout.create_cell(name)
@@ -121,7 +123,7 @@ def unit_cell(layout, kit, geo, fingers, name):
     for i in range(fingers):
         x = i * geo.pitch + geo.inner // 2
         canvas.rect("poly", x, bar.top, x + geo.length, geo.width + kit.rule("gate.endcap"))
-    gate = contact_bar(canvas, geo, bar, centre_y)
+    gate = contact_bar(canvas, geo, bar, centre_y, pitch=pitch)
     return cell, columns, gate, centre_y
 
 
@@ -157,9 +159,11 @@ def expand(pattern):
     return rows[0]
 
 
-def draw(layout, kit, circuit, group, ring, name):
+def draw(layout, kit, circuit, group, ring, name, contact_pitch=None):
     """Shared-diffusion row of a pair or mirror group, its guard ring on `ring`,
-    the column nets routed in a channel above and the gates in one below."""
+    the column nets routed in a channel above and the gates in one below. The
+    contacts of the ring and of the gate bars are at least contact_pitch nm
+    apart where given."""
     devices = {unit: circuit.device(unit) for unit in group.units()}
     sizes = {(devices[unit].kind, devices[unit].w, devices[unit].l, devices[unit].fingers)
              for units in group.members.values() for unit in units}
@@ -184,7 +188,7 @@ def draw(layout, kit, circuit, group, ring, name):
 
     cell = layout.create_cell(name)
     canvas = Canvas(layout, cell, kit)
-    unit, columns, gate, centre_y = unit_cell(layout, kit, geo, fingers, f"{name}_unit")
+    unit, columns, gate, centre_y = unit_cell(layout, kit, geo, fingers, f"{name}_unit", contact_pitch)
     dummy, dummy_pad = dummy_cell(layout, kit, geo, f"{name}_dummy")
     span = fingers * geo.pitch
     active = sequence[1:-1]
@@ -209,10 +213,11 @@ def draw(layout, kit, circuit, group, ring, name):
         raise DrawError(f"{group.name}: the pattern leaves units unplaced")
 
     # dummies at both ends, the left one mirrored, each with its gate and
-    # outer column on the ring, so that its drain alone joins the row
-    if ring in sources:
-        raise DrawError(f"{group.name}: the units' source is the ring net {ring}, which would leave the dummies on"
-                        " the source too")
+    # outer column on the ring, so that its drain alone joins the row; a source
+    # on the ring net is tied to the ring in every column
+    tied = sorted(x for x, net in column_pins.items() if net == ring)
+    for x in tied:
+        del column_pins[x]
     ties = []
     for device_name, trans in ((dummies[0], db.Trans(db.Trans.M90, 0, 0)), (dummies[1], db.Trans(len(active) * span, 0))):
         device = devices[device_name]
@@ -240,10 +245,13 @@ def draw(layout, kit, circuit, group, ring, name):
 
     # guard ring
     inside = cell.bbox()
-    metal, outer = guardring.draw(canvas, guardring.RING_OF[kind], inside)
+    metal, outer = guardring.draw(canvas, guardring.RING_OF[kind], inside, contact_pitch)
     conductor = kit.cuts[kit.metal_path[0]].upper
     for tie in ties:
         canvas.rect(conductor, tie.left, tie.bottom, tie.right, metal["top"].center().y)
+    strip = columns[0][conductor]
+    for x in tied:
+        canvas.rect(conductor, x + strip.left, strip.bottom, x + strip.right, metal["top"].center().y)
     row.pins[ring] = ("met1", metal["bottom"])
 
     # channels above and below
@@ -281,6 +289,8 @@ def _take_ports(row, kit, routed):
     for net, boxes in routed.trunks.items():
         if boxes and net not in row.pins:
             row.pins[net] = (kit.routing[1], max(boxes, key=lambda box: box.width()))
+        if boxes:
+            row.trunks.append((net, kit.routing[1], max(boxes, key=lambda box: box.width())))
 
 
 def _region(layout, cell, kit, name):
