@@ -9,8 +9,9 @@ M1, and in the read phase the same op-amp buffers CH at the same common mode,
 so its offset and common-mode error cancel. The circuit is described once in
 ``hinge_cells.blocks.peakdet`` and ``hinge_cells.blocks.opamp`` with the sizes
 of ``hinge_cells.design.peakdet``, and ``netlist.write`` gives
-``build/sky130/spice/peakdet.spice``. Only the SKY130 schematic is built. The
-layout and the SG13G2 port are not drawn yet.
+``build/sky130/spice/peakdet.spice``, and ``layout.build`` draws
+``build/sky130/gds/peakdet.gds`` from the same description. The SG13G2 port is
+not built yet.
 
 Ports
 -----
@@ -224,11 +225,126 @@ with the held value at the bottom of the range, against the plan's budget of
 because the crossover is met with each pair alone and the input pairs' gm
 falls short of the weak-inversion figure.
 
-The area is not measured until the layout exists. The hand estimate is about
-1050 um2 of MIM devices (CH 500 um2, Miller capacitor 402 um2, the lift, follower
-and release capacitors 140 um2), about 620 um2 of gate area in about 200 MOS devices
-with their dummies, which the rows draw in roughly 3000 um2, and the plan's
-3000 um2 for guard rings and channels, so about 7000 um2 against 20000 um2.
+The hand estimate of the area was about 1050 um2 of MIM devices (CH 500 um2,
+Miller capacitor 402 um2, the lift, follower and release capacitors 140 um2),
+about 620 um2 of gate area in about 200 MOS devices with their dummies, which
+the rows draw in roughly 3000 um2, and the plan's 3000 um2 for guard rings and
+channels, so about 7000 um2. The drawn block is 18356 um2 (Layout), because
+the folding and output sources share one mirror row 335 um long.
+
+Layout
+------
+
+``hinge_cells.floorplan`` draws the block from the description's
+``Floorplan``: four tiers of rows from the bottom up, 1.5 um apart, each row
+drawn by its primitive and each MOS row in its own guard ring, and the block
+in a p+ ring on vss. A match group's row routes its drains in a channel above
+it and its gates in one below, with the two nets of an input pair on mirrored
+tracks. The loose devices of a row sit side by side, each with room on both
+sides into which its source strap reaches on the left and its drain strap on
+the right. The mirrors whose source is the ring's net tie every source column
+to the ring in li1. The five MIM devices are single plates, the top plate
+brought out on met4 to a met3 pad.
+
+.. list-table:: Floorplan of the SKY130 block (commit d244431)
+   :header-rows: 1
+   :widths: 10 36 18 18 18
+
+   * - Tier
+     - Row
+     - Place x, y (um)
+     - Size (um)
+     - Area (um2)
+   * - 1
+     - ``AMF``, NMOS folding sinks, 36 + 36 units
+     - 0, 0
+     - 170.51 x 4.68
+     - 798
+   * - 1
+     - ``BN``, NMOS bias mirror
+     - 171.78, 0
+     - 33.71 x 5.31
+     - 179
+   * - 1
+     - ``W``, Mdn and Mn
+     - 206.76, 0
+     - 12.59 x 5.31
+     - 67
+   * - 1
+     - ``AIN``, NMOS input pair
+     - 220.62, 0
+     - 9.59 x 7.83
+     - 75
+   * - 2
+     - loose NMOS devices (32)
+     - 0, 9.33
+     - 182.65 x 4.66
+     - 851
+   * - 2
+     - ``CH``, ``ACC``, ``CL``, ``CS``, ``CF``
+     - 183.92, 9.33
+     - 91.88 x 22.64
+     - 1385
+   * - 3
+     - loose PMOS devices (23)
+     - 0, 33.48
+     - 102.14 x 4.77
+     - 487
+   * - 3
+     - ``BP``, PMOS bias mirror
+     - 103.41, 33.48
+     - 43.05 x 5.94
+     - 256
+   * - 3
+     - ``K``, Md and M1
+     - 147.73, 33.48
+     - 6.25 x 4.68
+     - 29
+   * - 3
+     - ``AIP``, PMOS input pair
+     - 155.25, 33.48
+     - 7.31 x 8.86
+     - 65
+   * - 4
+     - ``AMP``, PMOS folding sources, tail and output source, 72 units
+     - 0, 43.83
+     - 334.89 x 5.94
+     - 1989
+   * - block
+     - with the outer ring
+     - 0 to 339.18, 0 to 54.12
+     - 339.18 x 54.12
+     - 18356
+
+.. image:: peakdet_sky130.png
+   :alt: the SKY130 peak detector, drawn by doc/picture.py from the built GDS
+
+The picture is drawn by ``doc/picture.py`` from the built GDS in the kit's
+layer colours.
+
+Between rows, ``hinge_cells.route.maze`` routes every net on a grid over the
+rows: met2 vertical and met3 horizontal at a 0.63 um pitch, wires 0.37 um and
+0.33 um wide, so that any two grid wires keep their space. Each pin is reached
+by a via and a met2 stub to the nearest free node; a pin narrower than a via's
+reach takes a short jog to its column. Nets are routed one at a time, those
+with fewer pins first and the supplies last, and the nets that fail go first
+in the next round, for eight rounds at most. A net that still fails stops the
+build. Unrelated met3 keeps 1.2 um from a MIM bottom plate (capm.2b).
+The inputs' matched nets between groups (the folding nodes) are not on
+mirrored tracks there; the plan's channel router serves two rows only.
+
+Inside the block the contacts of the guard rings and the gate bars, and the
+top-plate vias, lie at a 2 um pitch where the primitives otherwise use their
+least pitch. ``ch`` and every net that tells the members of a group apart are
+named in the top cell, ``ch`` for the testbenches and the others for the layout
+check, whose match file gives each group the box it is drawn in, so that loose
+devices on a member's net are left out.
+
+signoff extracts the block with Magic's capacitances alone (``parasitics =
+"c"``). Its RC netlist, after signoff's reduction of Magic's resistors, ran
+15 us of the ``peak`` bench in 343 s of CPU at tt against 5 s on the schematic,
+which the CI budget can't hold for five corners, 40 samples and the faults
+(runs/2026-12-21-peakdet-sky130-layout).
 
 Measured on the schematic
 -------------------------

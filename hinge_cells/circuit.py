@@ -73,15 +73,17 @@ class Floorplan:
     """Tiers of rows by name from the bottom up (a group row is named after
     its group, a row of one device after the device), the space between tiers
     in um, the nets of the substrate's tap and of the supply, the inner nets
-    that get a name in the top cell for probing, and the pitch in um of the
-    contacts in the guard rings and of the vias on the plates, where it is
-    wider than their least pitch."""
+    that get a name in the top cell for probing, the pitch in um of the
+    contacts in the guard rings, gate bars and plates, where it is wider than
+    their least pitch, and the nets routed first with the tracks beside them
+    left empty."""
     tiers: list
     spacing: float
     substrate: str
     supply: str
     probes: list = field(default_factory=list)
     contact_pitch: float = 0.0
+    isolated: list = field(default_factory=list)
 
 
 @dataclass

@@ -202,7 +202,8 @@ def build(circuit, kit):
         accesses.setdefault(net, []).append(stub)
     trees, failed = grid.route({net: nodes for net, nodes in nets.items() if len(nodes) > 1},
                                order=sorted((net for net in nets if len(nets[net]) > 1), key=lambda net: (
-                                   net in (circuit.floorplan.substrate, circuit.floorplan.supply), len(nets[net]))))
+                                   net in (circuit.floorplan.substrate, circuit.floorplan.supply), len(nets[net]))),
+                               isolated=circuit.floorplan.isolated)
     if failed:
         raise DrawError(f"{circuit.name}: nets {' '.join(failed)} could not be routed")
     grid.draw(canvas, trees)

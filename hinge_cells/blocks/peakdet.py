@@ -112,9 +112,14 @@ def describe(kit_name="sky130", sizes=None):
 
 
 # tiers from the bottom up
-FLOORPLAN = Floorplan([["AMF", "BN", "W", "AIN"], ["nmos", "CH", "ACC", "CL", "CS", "CF"], ["pmos", "BP", "K", "AIP"],
+# the input pairs, CH, the write mirrors and the loose devices on the hold node and the write path meet
+# round x = 170 um
+FLOORPLAN = Floorplan([["AMF", "AIN", "BN"], ["nmos", "CH", "ACC", "CL", "CS", "CF"], ["BP", "pmos", "K", "W", "AIP"],
                        ["AMP"]], spacing=1.5, substrate="vss", supply="vdd", probes=["ch"],
-                      contact_pitch=2.0)
+                      contact_pitch=2.0, isolated=["ch"])
+
+# loose devices on these nets go to the right end of their row, those on ch last
+HOLD_NETS = ("ch", "mid", "midr", "m1d", "md", "dn", "x")
 
 
 def rows(devices, groups):
@@ -124,7 +129,12 @@ def rows(devices, groups):
     ring = {"nmos": "vss", "pmos": "vdd"}
     placed = [Row([group.name], ring=ring[kinds[group.units()[0]]]) for group in groups]
     grouped = {unit for group in groups for unit in group.units()}
-    loose = [device for device in devices if device.name not in grouped]
+
+    def nearness(device):
+        nets = set(device.nets.values())
+        return (HOLD_NETS[0] in nets) + bool(nets & set(HOLD_NETS))
+
+    loose = sorted((device for device in devices if device.name not in grouped), key=nearness)
     for kind in ("nmos", "pmos"):
         placed.append(Row([device.name for device in loose if device.kind == kind], ring=ring[kind], name=kind))
     return placed + [Row([device.name]) for device in loose if device.kind == "mim"]

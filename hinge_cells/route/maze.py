@@ -128,23 +128,27 @@ class Grid:
             self._edges = self._edge_free()
         return self._edges
 
-    def escapes(self, node, net):
-        """Whether a wire of `net` can leave `node` for a free neighbour."""
-        layer, ix, iy = node
+    def escapes(self, node, net, room=24):
+        """Whether a wire of `net` can leave `node` for open ground: a flood
+        over free nodes from it reaches `room` nodes."""
         ident = self.net_id(net)
         edges = self.edges()
-        ours = (FREE, ident)
-        steps = []
-        if layer == 0:
-            steps += [(0, ix, iy + 1)] if iy + 1 < self.ny and edges[0][iy, ix] else []
-            steps += [(0, ix, iy - 1)] if iy > 0 and edges[0][iy - 1, ix] else []
-        else:
-            steps += [(1, ix + 1, iy)] if ix + 1 < self.nx and edges[1][iy, ix] else []
-            steps += [(1, ix - 1, iy)] if ix > 0 and edges[1][iy, ix - 1] else []
-        if any(self.owner[step[0], step[2], step[1]] == FREE for step in steps):
-            return True
-        other = (1 - layer, ix, iy)
-        return self.owner[1 - layer, iy, ix] in ours and layer == 0 and self.escapes(other, net)
+        seen = {node}
+        todo = [node]
+        while todo and len(seen) < room:
+            layer, ix, iy = todo.pop()
+            steps = [(1 - layer, ix, iy)]
+            if layer == 0:
+                steps += [(0, ix, iy + 1)] if iy + 1 < self.ny and edges[0][iy, ix] else []
+                steps += [(0, ix, iy - 1)] if iy > 0 and edges[0][iy - 1, ix] else []
+            else:
+                steps += [(1, ix + 1, iy)] if ix + 1 < self.nx and edges[1][iy, ix] else []
+                steps += [(1, ix - 1, iy)] if ix > 0 and edges[1][iy, ix - 1] else []
+            for step in steps:
+                if step not in seen and self.owner[step[0], step[2], step[1]] in (FREE, ident):
+                    seen.add(step)
+                    todo.append(step)
+        return len(seen) >= room
 
     def _edge_free(self):
         """Whether the wire between each node and the next along its layer
@@ -166,28 +170,31 @@ class Grid:
             free.append(~hit)
         return free
 
-    def route(self, pins, order=None, rounds=8):
+    def route(self, pins, order=None, rounds=8, isolated=()):
         """Joins the nodes of each net: pins maps a net to its pin nodes
         (layer, ix, iy), each already owned by the net. The node above each pin
-        on the other layer is kept for its net. Nets that fail go first in the
-        next round, for at most `rounds` rounds. Returns the nodes of every
-        net's tree and the nets that could not be joined in the last round."""
+        on the other layer is kept for its net. The isolated nets go first,
+        and the tracks beside their wires are left empty. Nets that fail go
+        first in the next round, for at most `rounds` rounds. Returns the
+        nodes of every net's tree and the nets that could not be joined in the
+        last round."""
         edges = self.edges()
         for net, nodes in pins.items():
             for layer, ix, iy in nodes:
                 if self.owner[1 - layer, iy, ix] == FREE:
                     self.owner[1 - layer, iy, ix] = self.net_id(net)
         start = self.owner.copy()
-        order = list(order or sorted(pins))
+        isolated = [net for net in isolated if net in pins]
+        order = [net for net in (order or sorted(pins)) if net not in isolated]
         for _ in range(rounds):
             self.owner = start.copy()
-            trees, failed = self._route_all(pins, order, edges)
+            trees, failed = self._route_all(pins, isolated + order, edges, set(isolated))
             if not failed:
                 break
-            order = failed + [net for net in order if net not in failed]
+            order = [net for net in failed if net not in isolated] + [net for net in order if net not in failed]
         return trees, failed
 
-    def _route_all(self, pins, order, edges):
+    def _route_all(self, pins, order, edges, isolated=()):
         trees = {}
         failed = []
         for net in order:
@@ -205,7 +212,25 @@ class Grid:
                     self.owner[node[0], node[2], node[1]] = ident
                 links.append(path)
             trees[net] = (tree, links)
+            if net in isolated:
+                self._clear_beside(tree, pins)
         return trees, failed
+
+    def _clear_beside(self, tree, pins):
+        """Blocks the free nodes beside a tree's wires, the next column of a
+        vertical wire and the next row of a horizontal one, but for the ways
+        out of other nets' pins."""
+        near = set()
+        for nodes in pins.values():
+            for _, ix, iy in nodes:
+                near |= {(layer, ix + dx, iy + dy) for layer in range(2) for dx in (-1, 0, 1) for dy in (-1, 0, 1)}
+        for layer, ix, iy in tree:
+            beside = [(layer, ix + step, iy) for step in (-1, 1)] if layer == 0 else \
+                [(layer, ix, iy + step) for step in (-1, 1)]
+            for node in beside:
+                other, jx, jy = node
+                if 0 <= jx < self.nx and 0 <= jy < self.ny and self.owner[other, jy, jx] == FREE and node not in near:
+                    self.owner[other, jy, jx] = BLOCKED
 
     def _search(self, sources, targets, ident, edges):
         owner = self.owner
