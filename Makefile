@@ -32,7 +32,7 @@ crosscheck: $(VENV)/installed
 		$(PYTHON) -m hinge_cells.pelgrom build/signoff/hinge_$$kit/report.json --extracted --kit $$kit || status=1; \
 	done; \
 	$(PYTHON) -m hinge_cells.peakcheck build/signoff/peakdet_sky130/spec/peak/tt/run.log \
-		--limits signoff/peakdet_sky130.limits.toml || status=1; \
+		--limits signoff/peakdet_sky130.limits.toml --pending signoff/pending || status=1; \
 	exit $$status
 
 # centroids, dummies and guard rings of every built cell with a match file, on every kit

@@ -214,8 +214,8 @@ the oscillator.
      - Misses area.
      - CH and the Miller capacitor are each one MIM device without dummies.
      - The ``area_um2`` figure of the ``peakdet`` configurations after
-       layout. The hand estimate of the SKY130 channel is about 7000 um2
-       (doc/peakdet.rst).
+       layout: 18356 um2 for the drawn SKY130 block against the hand
+       estimate of about 7000 um2 (runs/2026-12-21-peakdet-sky130-layout).
 
 Second review of the plan
 -------------------------
@@ -644,3 +644,125 @@ mended.
      - Longer S1 and reset devices on SG13G2, or middle nodes tied to a node
        that follows CH more closely.
      - The SG13G2 ``hold`` bench, when that netlist is built.
+
+Review of the layout
+--------------------
+
+The layout forced changes of the plan: a grid router over the rows besides
+the channel router, a floorplan of four tiers with a 335 um mirror row, the
+contacts of the block's guard rings, gate bars and plates at a 2 um pitch, and
+mirror sources tied to their ring. A reviewer who had only the requirements,
+the plan and a description of these changes (at d244431) hunted the cases
+below by hand, with nothing simulated. Rows 32 to 41 are the reviewer's cases
+with what the extracted block (C extraction, five corners, 40 samples) then
+showed; rows 42 and 43 were found in the same runs. The figures are from
+runs/2026-12-21-peakdet-sky130-layout, at d244431 (first floorplan) and
+60b5084 (ch routed first with the tracks beside it empty, and the hold node's
+devices, the input pairs, CH and the write mirrors drawn close together).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 32 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - The input pairs' gate channels run ch beside nn, which follows ``in``
+       in write and ``out`` in read, so V(CH) steps at read entry by
+       C(ch, nn) times the swing over CH (estimated 3.6 mV at full scale for
+       3 fF).
+     - Misses droop.
+     - Not mended. Extracted C(ch, nn) is 2.3 fF at 60b5084. A shield track
+       between the pair's nets was tried on a scratch build; C(ch, nn) did
+       not fall, so the coupling is not the channel's alone.
+     - ``hold`` after extraction: droop 4.5 mV to 6.3 mV at 60b5084.
+   * - 33
+     - Full-swing nets and ``out`` routed beside ch.
+     - Misses droop and peak error.
+     - ch is routed first with the grid tracks beside it left empty. At
+       d244431 ch had 6.0 fF to ``out`` and 4.3 fF to ``rd``; at 60b5084 no
+       net but nn (row 32) has more than 2.1 fF (``anz``).
+     - ``hold`` droop 10.9 mV to 15.9 mV at d244431, 4.5 mV to 6.3 mV at
+       60b5084.
+   * - 34
+     - MIM plates beside CH and met2 under the plates couple into CH.
+     - Risk to droop.
+     - None beyond the 1.2 um band. Extracted C(ch, anz), the Miller plate's
+       top, is 2.1 fF at 60b5084.
+     - ``hold`` after extraction.
+   * - 35
+     - Nets that switch at the peak kick X and the folding nodes through
+       unmirrored routes; the detector may chatter.
+     - Misses peak error.
+     - Not mended. In the worst Monte Carlo sample (53 mV) M1's gate rises
+       to within 0.1 V of vdd before the peak and then falls back, and CH
+       overshoots the peak by 36 mV.
+     - ``mc`` after extraction: sigma 10.4 mV at 60b5084.
+   * - 36
+     - Unequal folding-node wiring between the input pairs and the folding
+       mirrors.
+     - Degrades INL.
+     - Not mended. aftl and aftr carry 130 fF and 117 fF of wiring, afbl and
+       afbr 81 fF and 76 fF, from trunks along the 335 um and 170 um mirror
+       rows.
+     - ``peak`` INL 0.50 % to 1.69 % at 60b5084.
+   * - 37
+     - The 335 um ``AMP`` row: IR drop and gradients.
+     - Minor.
+     - None.
+     - Not measured; ngspice has no distance term.
+   * - 38
+     - Guard-ring contacts at a 2 um pitch.
+     - Minor.
+     - None.
+     - Not shown by any bench.
+   * - 39
+     - The area margin on SKY130 is 8 %, and the same floorplan with
+       SG13G2's 35 um CH comes to about 22600 um2.
+     - Risk to the SG13G2 area.
+     - The SG13G2 block needs a mirror drawn in several rows.
+     - ``area`` 18356 um2 on SKY130; SG13G2 not drawn.
+   * - 40
+     - CI time with the RC extraction.
+     - Blocks CI.
+     - The block is extracted with capacitances alone. 15 us of the ``peak``
+       bench took 343 s of CPU on signoff's RC netlist against 5 s on the
+       schematic.
+     - runs/2026-12-21-peakdet-sky130-layout, and the measured CI time.
+   * - 41
+     - The grid router is outside the plan, routes matched nets between
+       groups without symmetry, and a fault patch reroutes the whole block.
+     - Risk.
+     - A net that fails in every round stops the build
+       (``test_a_walled_pin_is_reported_and_not_dropped``). Three of the first
+       fault builds failed, which is no catch: the read buffer's rows were in
+       no tier, the unit MOS's spacing fault left a pin no column, and the
+       shorted inputs did not route. The spacing fault of the block now
+       widens a ring's tap, the read-buffer fault places its rows in two more
+       tiers 3 um apart, and the short takes ch's pins as nn's.
+     - ``faults`` of ``peakdet_sky130``.
+   * - 42
+     - The write loop turns off late with the layout's node capacitances:
+       every pulse reads 3 mV to 34 mV high against 0 mV to 4 mV on the
+       schematic. Taking the wiring capacitance of one net out of the
+       extracted netlist at a time (the ``mc`` deck at tt with seed 1, run
+       without signoff's ngspice start-up file) brought the error from
+       9.3 mV to 1.9 mV for ch, 2.1 mV for ``rd`` and 4.8 mV for md at
+       d244431; on a scratch build close to 60b5084, md, m1d, vbp, the
+       folding nodes and X led.
+     - Misses peak error, INL and mismatch.
+     - Not mended: the write path's sizing takes no wiring capacitance on
+       md, dn and X, and the mirror rows put 80 fF to 130 fF on the folding
+       nodes.
+     - ``peak`` and ``mc`` after extraction.
+   * - 43
+     - The extracted ``mc`` runs are chaotic: the same deck gives 7.4 mV or
+       53 mV for one sample depending on ngspice's compatibility mode, and
+       the samples spread from 1.8 mV to 53 mV, which a marginal write loop
+       explains.
+     - Misses mismatch.
+     - As row 42.
+     - ``mc`` after extraction.

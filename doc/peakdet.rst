@@ -238,7 +238,9 @@ Layout
 ``hinge_cells.floorplan`` draws the block from the description's
 ``Floorplan``: four tiers of rows from the bottom up, 1.5 um apart, each row
 drawn by its primitive and each MOS row in its own guard ring, and the block
-in a p+ ring on vss. A match group's row routes its drains in a channel above
+in a p+ ring on vss. The input pairs, CH, the write mirrors and the loose
+devices on the hold node and the write path meet round x = 170 um, so that ch,
+md and dn stay short. A match group's row routes its drains in a channel above
 it and its gates in one below, with the two nets of an input pair on mirrored
 tracks. The loose devices of a row sit side by side, each with room on both
 sides into which its source strap reaches on the left and its drain strap on
@@ -246,7 +248,7 @@ the right. The mirrors whose source is the ring's net tie every source column
 to the ring in li1. The five MIM devices are single plates, the top plate
 brought out on met4 to a met3 pad.
 
-.. list-table:: Floorplan of the SKY130 block (commit d244431)
+.. list-table:: Floorplan of the SKY130 block (commit 60b5084)
    :header-rows: 1
    :widths: 10 36 18 18 18
 
@@ -261,48 +263,48 @@ brought out on met4 to a met3 pad.
      - 170.51 x 4.68
      - 798
    * - 1
-     - ``BN``, NMOS bias mirror
-     - 171.78, 0
-     - 33.71 x 5.31
-     - 179
-   * - 1
-     - ``W``, Mdn and Mn
-     - 206.76, 0
-     - 12.59 x 5.31
-     - 67
-   * - 1
      - ``AIN``, NMOS input pair
-     - 220.62, 0
+     - 171.78, 0
      - 9.59 x 7.83
      - 75
+   * - 1
+     - ``BN``, NMOS bias mirror
+     - 182.64, 0
+     - 33.71 x 5.31
+     - 179
    * - 2
-     - loose NMOS devices (32)
+     - loose NMOS devices (32), those on the hold node at the right end
      - 0, 9.33
      - 182.65 x 4.66
      - 851
    * - 2
-     - ``CH``, ``ACC``, ``CL``, ``CS``, ``CF``
+     - ``CH``, ``ACC`` (Miller), ``CL``, ``CS``, ``CF``
      - 183.92, 9.33
      - 91.88 x 22.64
-     - 1385
-   * - 3
-     - loose PMOS devices (23)
-     - 0, 33.48
-     - 102.14 x 4.77
-     - 487
+     - 1386
    * - 3
      - ``BP``, PMOS bias mirror
-     - 103.41, 33.48
+     - 0, 33.48
      - 43.05 x 5.94
      - 256
+   * - 3
+     - loose PMOS devices (23), those on the hold node and the write path at the right end
+     - 44.32, 33.48
+     - 102.14 x 4.77
+     - 487
    * - 3
      - ``K``, Md and M1
      - 147.73, 33.48
      - 6.25 x 4.68
      - 29
    * - 3
-     - ``AIP``, PMOS input pair
+     - ``W``, Mdn and Mn
      - 155.25, 33.48
+     - 12.59 x 5.31
+     - 67
+   * - 3
+     - ``AIP``, PMOS input pair
+     - 169.11, 33.48
      - 7.31 x 8.86
      - 65
    * - 4
@@ -312,7 +314,7 @@ brought out on met4 to a met3 pad.
      - 1989
    * - block
      - with the outer ring
-     - 0 to 339.18, 0 to 54.12
+     - -2.15, -2.21
      - 339.18 x 54.12
      - 18356
 
@@ -329,7 +331,7 @@ by a via and a met2 stub to the nearest free node; a pin narrower than a via's
 reach takes a short jog to its column. Nets are routed one at a time, those
 with fewer pins first and the supplies last, and the nets that fail go first
 in the next round, for eight rounds at most. A net that still fails stops the
-build. Unrelated met3 keeps 1.2 um from a MIM bottom plate (capm.2b).
+build. ch goes first, and the grid tracks beside its wires are left empty. Unrelated met3 keeps 1.2 um from a MIM bottom plate (capm.2b).
 The inputs' matched nets between groups (the folding nodes) are not on
 mirrored tracks there; the plan's channel router serves two rows only.
 
@@ -341,10 +343,80 @@ check, whose match file gives each group the box it is drawn in, so that loose
 devices on a member's net are left out.
 
 signoff extracts the block with Magic's capacitances alone (``parasitics =
-"c"``). Its RC netlist, after signoff's reduction of Magic's resistors, ran
-15 us of the ``peak`` bench in 343 s of CPU at tt against 5 s on the schematic,
-which the CI budget can't hold for five corners, 40 samples and the faults
+"c"``), against the plan, which asks for RC extraction of every block with MOS
+devices. signoff's RC netlist of the block ran the ``peak`` bench about 30
+times slower than its C netlist: on a scratch build with the contacts at a
+6 um pitch, 15 us of the bench took 343 s at tt, against 5 s on the schematic,
+so five corners, 40 samples and the faults can't fit the CI budget. On the
+block at d244431 the RC and C netlists gave the same droop at tt (13.28 mV and
+13.27 mV) and a nominal ``mc`` error of 8.0 mV and 9.2 mV
 (runs/2026-12-21-peakdet-sky130-layout).
+
+Measured after extraction
+-------------------------
+
+The figures below are signoff's, on the C extraction of the block at commit
+60b5084 (runs/2026-12-21-peakdet-sky130-layout), beside the schematic's at
+b9254d9, the same circuit. Every row but the supply current and the area
+misses, and the first four stand in ``signoff/pending`` with these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Peak error (%), schematic / extracted
+     - INL (%)
+     - Droop (mV)
+     - Supply (uA)
+   * - tt 27 C
+     - 0.236 / 1.364
+     - 0.033 / 0.606
+     - 0.81 / 5.32
+     - 35.99 / 35.98
+   * - ss -40 C
+     - 0.226 / 1.290
+     - 0.056 / 0.501
+     - 0.53 / 4.47
+     - 35.11 / 35.08
+   * - ss 85 C
+     - 0.273 / 1.305
+     - 0.032 / 0.532
+     - 0.96 / 5.48
+     - 36.33 / 36.30
+   * - ff -40 C
+     - 0.202 / 1.425
+     - 0.057 / 0.785
+     - 0.69 / 5.18
+     - 35.41 / 35.42
+   * - ff 85 C
+     - 0.305 / 2.816
+     - 0.117 / 1.693
+     - 1.24 / 6.33
+     - 36.69 / 36.69
+   * - limit
+     - 1
+     - 0.25
+     - 2
+     - 60
+
+At tt over 40 samples the peak-error sigma is 10.4 mV (0.33 mV on the
+schematic) and the op-amp's own offset sigma 4.90 mV (4.62 mV), so the
+mismatch ratio is 2.12 against 0.25. The area is 18356 um2 against 20000 um2.
+The 50 ns stretch row reads 14.8 % to 33.6 % (15.3 % to 35.8 %), and the droop
+rate at 27 C 8352 mV/s (2141 mV/s).
+
+Every pulse reads 3 mV to 34 mV high. Three parasitics account for the moves.
+The write loop turns off late: the extracted wiring adds 17 fF on Md's gate
+(md), 29 fF on dn, 25 fF on X and 76 fF to 130 fF on the four folding nodes,
+whose trunks run the length of the 335 um and 170 um mirror rows, and in the
+worst Monte Carlo sample M1's gate rises to within 0.1 V of vdd before the
+peak, falls back and lets CH overshoot by 36 mV. ch carries 69 fF of wiring,
+52 fF of it to vss, which only adds to CH; its couplings to nets that move at
+read entry (nn 2.3 fF, the Miller plate's top anz 2.1 fF, the folding node
+afbr 1.7 fF) make the read-entry step that the droop's first window holds.
+``out`` carries 97 fF beside its 1 pF load, which slows the read loop by a
+tenth. The supply current does not move. Design review rows 32 to 43 list
+each case and what is not mended.
 
 Measured on the schematic
 -------------------------
@@ -455,13 +527,32 @@ Faults
      - Must fail
    * - ``ch_tenth_error``
      - ``tests/faults/ch_tenth.patch``, CH at a tenth of its area
-     - ``spec:peak_error/schematic``
+     - ``spec:peak_error``
    * - ``ch_tenth_droop``
      - the same patch
-     - ``spec:droop/schematic``
+     - ``spec:droop``
    * - ``read_buffer``
      - ``tests/faults/read_buffer.patch``, a second op-amp of the same design
-       buffers CH in read
-     - ``spec:mismatch_sigma/schematic``
+       buffers CH in read, its rows in two more tiers
+     - ``spec:mismatch_sigma``
+   * - ``inputs_shorted``
+     - ``tests/faults/inputs_shorted.patch``, the router takes ch's pins as
+       nn's in the layout alone
+     - ``lvs``
+   * - ``spacing_cut``
+     - ``tests/faults/ring_spacing_cut.patch``, each guard ring's tap reaches
+       in to 100 nm from the devices' box
+     - ``drc``
+   * - ``pair_off_centroid``
+     - ``tests/faults/input_pair_off_centroid.patch``, pairs of two units a
+       side built AABB
+     - the layout check, which names the input pairs' centroids
+   * - ``ring_gap``
+     - ``tests/faults/ring_gap.patch``, every ring without its top tap
+     - the layout check, which names the input pair's open ring
 
-All three are caught (runs/2026-12-20-peakdet-sky130-schematic).
+On the schematic the first three were caught
+(runs/2026-12-20-peakdet-sky130-schematic). After extraction the rows they
+must fail already miss without them, so they can't be caught and stand in
+``signoff/pending``; the four layout faults are caught
+(runs/2026-12-21-peakdet-sky130-layout).

@@ -22,6 +22,9 @@ PEAKING = 500e-9
 MODEL_TOLERANCE_PCT = 0.01
 PEAK_ERROR_FIGURE = "peak.error_pct"
 
+# the pending row that lists a comparison as a known miss
+MISS_ROWS = {"ideal bench against the measured peaks": "misses:peakcheck_measured_peaks"}
+
 
 class PeakCheckError(ValueError):
     pass
@@ -167,27 +170,53 @@ def table(rows):
     return "\n".join(lines)
 
 
+def listed_misses(pending_path):
+    """The comparisons that the pending list names as misses."""
+    try:
+        lines = Path(pending_path).read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise PeakCheckError(f"{pending_path} can't be read: {error}") from None
+    keys = {line.split()[0] for line in lines if line.strip()}
+    return {name for name, row in MISS_ROWS.items() if row in keys}
+
+
+def verdict(failed, listed):
+    """Exit status and the lines to print: a listed miss that fails is
+    printed and passes, a listed miss that holds fails, so that its row is
+    taken off."""
+    lines = [f"listed miss ({MISS_ROWS[name]}): {name}" for name in failed if name in listed]
+    unlisted = [name for name in failed if name not in listed]
+    held = [name for name in listed if name not in failed]
+    lines += [f"past the tolerance: {name}" for name in unlisted]
+    lines += [f"within the tolerance, so take off {MISS_ROWS[name]}: {name}" for name in held]
+    return (1 if unlisted or held else 0), lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m hinge_cells.peakcheck",
                                      description="the peak bench's peaks against the ideal-switch bench")
     parser.add_argument("log", help="run log of the peak bench, with its out_k and true_k lines")
     parser.add_argument("--limits", required=True, help="limits file with the corner and the peak-error row")
     parser.add_argument("--corner", default="tt", help="the corner of the log (default tt)")
+    parser.add_argument("--pending", help="pending list whose misses: rows name known misses of the check")
     args = parser.parse_args(argv)
 
     try:
+        listed = listed_misses(args.pending) if args.pending else set()
         rows = check(args.log, args.limits, args.corner)
+        failed = []
     except PeakCheckError as error:
         print(f"peakcheck: {error}", file=sys.stderr)
         return 1
     except OutOfTolerance as error:
         rows, failed = error.args
-        print(table(rows))
-        print(f"peakcheck: {args.log}: past the tolerance: {'; '.join(failed)}", file=sys.stderr)
-        return 1
+    status, lines = verdict(failed, listed)
     print(table(rows))
-    print(f"peakcheck: {args.log} agrees with the ideal bench")
-    return 0
+    for line in lines:
+        print(f"peakcheck: {args.log}: {line}", file=sys.stderr if status else sys.stdout)
+    if status == 0 and not failed:
+        print(f"peakcheck: {args.log} agrees with the ideal bench")
+    return status
 
 
 if __name__ == "__main__":

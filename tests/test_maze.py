@@ -111,3 +111,28 @@ def test_a_node_with_every_way_out_blocked_has_no_escape():
         grid.block(layer, box, "b")
     assert not grid.escapes((0, 6, 6), "a")
     assert grid.escapes((0, 9, 6), "a")
+
+
+def test_an_isolated_net_keeps_the_tracks_beside_it_empty():
+    kit = kits.get("sky130")
+    grid = grid_of(kit)
+    # a runs along row 6 on the horizontal layer; b's pins lie on rows 5 and 7, far off a's pins
+    nets = {"a": pins(grid, "a", (1, 1, 6), (1, 18, 6)), "b": pins(grid, "b", (0, 5, 3), (0, 12, 9))}
+    trees, failed = grid.route(nets, isolated=["a"])
+    assert not failed
+    tree_a, _ = trees["a"]
+    tree_b, _ = trees["b"]
+    beside = {(1, ix, iy + step) for layer, ix, iy in tree_a if layer == 1 for step in (-1, 1)}
+    assert not beside & tree_b
+    plain = grid_of(kit)
+    nets = {"a": pins(plain, "a", (1, 1, 6), (1, 18, 6)), "b": pins(plain, "b", (0, 5, 3), (0, 12, 9))}
+    trees, _ = plain.route(nets, order=["a", "b"])
+    assert trees["a"][0] and trees["b"][0]
+
+
+def test_a_one_step_horizontal_wire_meets_the_least_area():
+    for kit in KITS:
+        size = maze.sizes(kit)
+        layer = kit.routing[1]
+        area = size.wire[1] * (size.pitch + size.pad[1])
+        assert area >= kit.rules[kit.min_area[layer]] * 1e6

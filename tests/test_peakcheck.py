@@ -176,3 +176,50 @@ def test_ideal_bench_that_fails_to_run_fails(tmp_path, capsys, monkeypatch):
     code, printed = run_check(tmp_path, capsys, LOG.read_text())
     assert code == 1
     assert "the ideal bench's log: the log lacks out_1" in printed.err
+
+
+# misses listed in the pending list
+
+MISS = "misses:peakcheck_measured_peaks   the held peaks miss after extraction\n"
+
+
+def pending(tmp_path, text):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    return path
+
+
+def test_a_listed_miss_is_printed_and_passes(tmp_path, capsys):
+    logged_out = shifted(MODEL, 0, 12.5e-3)
+    path = pending(tmp_path, "other:row  a reason\n" + MISS)
+    code, printed = run_check(tmp_path, capsys, log_text(MODEL, logged_out), "--pending", str(path))
+    assert code == 0
+    assert "listed miss (misses:peakcheck_measured_peaks)" in printed.out
+
+
+def test_an_unlisted_miss_still_fails(tmp_path, capsys):
+    logged_out = shifted(MODEL, 0, 12.5e-3)
+    path = pending(tmp_path, "other:row  a reason\n")
+    code, printed = run_check(tmp_path, capsys, log_text(MODEL, logged_out), "--pending", str(path))
+    assert code == 1
+    assert "past the tolerance: ideal bench against the measured peaks" in printed.err
+
+
+def test_a_listed_miss_that_holds_fails(tmp_path, capsys):
+    logged_out = shifted(MODEL, 0, 11.5e-3)
+    code, printed = run_check(tmp_path, capsys, log_text(MODEL, logged_out), "--pending", str(pending(tmp_path, MISS)))
+    assert code == 1
+    assert "take off misses:peakcheck_measured_peaks" in printed.err
+
+
+def test_a_missing_pending_list_fails(tmp_path, capsys):
+    code, printed = run_check(tmp_path, capsys, LOG.read_text(), "--pending", str(tmp_path / "absent"))
+    assert code == 1
+    assert "can't be read" in printed.err
+
+
+def test_a_listed_miss_does_not_cover_other_comparisons():
+    status, lines = peakcheck.verdict(["ideal bench against the shaper model"],
+                                      {"ideal bench against the measured peaks"})
+    assert status == 1
+    assert any("past the tolerance: ideal bench against the shaper model" in line for line in lines)

@@ -38,12 +38,13 @@ The matched primitives are built from these devices and described in `doc/primit
 | ratioed mirror | `hinge_cells.primitives.mirror`, `hinge_cells.primitives.mosrow` | d0 d1..dn g s b |
 | unit-capacitor array | `hinge_cells.primitives.caparray` | t0..tn bot |
 | channel router | `hinge_cells.route.channel` | none |
+| grid router over rows | `hinge_cells.route.maze`, placed by `hinge_cells.floorplan` | none |
 
 The signed-off test cells are `nmos_ring` and `pmos_ring` (w 2 um, l 0.5 um, 2 fingers, each in its guard ring), `mim_unit` (10 um by 10 um), a set of size cells at the edges of the drawers' range, the pairs `pair_nmos` and `pair_pmos`, the 1:4 mirror `mirror_nmos_14` and the arrays `caps_11` and `caps_124` (`hinge_cells.blocks.testcells`). The same cells are built for both kits from one description each, and their configurations are `signoff/hinge_sky130.toml` and `signoff/hinge_sg13g2.toml`, with the benches in `benches/hinge/`. The smallest MIM size cell is 1.15 um square, just above SG13G2's least MIM side of 1.145 um. Every cell with a match group also gets a match file beside its GDS, which the layout check (`hinge_cells.layoutcheck`) reads for the intent while it takes the geometry from the GDS.
 
 ## Blocks
 
-The peak detector (`hinge_cells.blocks.peakdet`, sized by `hinge_cells.design.peakdet`) is described in `doc/peakdet.rst`. Its SKY130 netlist `build/sky130/spice/peakdet.spice` is measured on the schematic by `signoff/peakdet_sky130.toml`, with the benches in `benches/peakdet/` and the shaper pulses that `python -m hinge_cells.pulses` writes into `tests/cases/pulses/`. Its layout and its SG13G2 netlist are not built yet, so that configuration ends in SIGNOFF OPEN, and `signoff/pending` lists every row that waits for them.
+The peak detector (`hinge_cells.blocks.peakdet`, sized by `hinge_cells.design.peakdet`) is described in `doc/peakdet.rst`. `make` writes its SKY130 netlist `build/sky130/spice/peakdet.spice` and draws its layout `build/sky130/gds/peakdet.gds` with its match file from the same description: `hinge_cells.floorplan` places the rows in tiers, and the grid router `hinge_cells.route.maze` joins them on met2 and met3. `signoff/peakdet_sky130.toml` signs it off on Magic's capacitance extraction, with the benches in `benches/peakdet/` and the shaper pulses that `python -m hinge_cells.pulses` writes into `tests/cases/pulses/`. The block passes DRC, LVS and the layout check, but its peak error, INL, mismatch and droop miss after extraction, so that configuration ends in SIGNOFF OPEN with those rows in `signoff/pending`. `python doc/picture.py GDS PNG --kit KIT` draws a layout's picture. The SG13G2 netlist is not built yet.
 
 ## Layout of the repository
 
@@ -52,7 +53,7 @@ The peak detector (`hinge_cells.blocks.peakdet`, sized by `hinge_cells.design.pe
 | `hinge_cells/kits` | layer maps, rule values named after each kit's rule manual, model names and netlist syntax |
 | `hinge_cells/devices`, `hinge_cells/primitives` | the drawers |
 | `hinge_cells/blocks`, `hinge_cells/design` | circuit descriptions and the hand sizing of the blocks |
-| `hinge_cells/route` | the channel router |
+| `hinge_cells/route` | the channel router and the grid router |
 | `benches` | ngspice decks that signoff runs on the extracted netlists |
 | `signoff` | sign-off configurations, the locked limits and the pending list |
 | `tests` | pytest, with project-written inputs in `tests/cases`, outside files in `tests/fixtures` and deliberate-bug patches in `tests/faults` |
