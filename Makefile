@@ -3,10 +3,14 @@ PYTHON = $(VENV)/bin/python
 KITS = sky130 sg13g2
 CONFIGS = $(patsubst signoff/%.toml,%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
-.PHONY: all check test signoff crosscheck layoutcheck lock $(addprefix signoff-,$(CONFIGS))
+.PHONY: all cells check test signoff crosscheck layoutcheck lock $(addprefix signoff-,$(CONFIGS))
 
 all: $(VENV)/installed
 	for kit in $(KITS); do $(PYTHON) -m hinge_cells.build --kit $$kit || exit 1; done
+
+# the test cells alone, for faults in a primitive that the blocks' routing would refuse
+cells: $(VENV)/installed
+	for kit in $(KITS); do $(PYTHON) -m hinge_cells.build --kit $$kit --cells || exit 1; done
 
 # the pinned packages of pyproject.toml, the project editable with its test extra
 $(VENV)/installed: pyproject.toml

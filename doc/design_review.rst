@@ -697,10 +697,11 @@ devices, the input pairs, CH and the write mirrors drawn close together).
      - Nets that switch at the peak kick X and the folding nodes through
        unmirrored routes; the detector may chatter.
      - Misses peak error.
-     - Not mended. In the worst Monte Carlo sample (53 mV) M1's gate rises
-       to within 0.1 V of vdd before the peak and then falls back, and CH
-       overshoots the peak by 36 mV.
-     - ``mc`` after extraction: sigma 10.4 mV at 60b5084.
+     - Row 44. In the worst Monte Carlo sample with K = 2 (53 mV) M1's gate
+       rose to within 0.1 V of vdd before the peak and then fell back, and CH
+       overshot the peak by 36 mV.
+     - ``mc`` after extraction: sigma 10.4 mV at 60b5084, 0.42 mV with
+       K = 1.
    * - 36
      - Unequal folding-node wiring between the input pairs and the folding
        mirrors.
@@ -754,15 +755,103 @@ devices, the input pairs, CH and the write mirrors drawn close together).
        d244431; on a scratch build close to 60b5084, md, m1d, vbp, the
        folding nodes and X led.
      - Misses peak error, INL and mismatch.
-     - Not mended: the write path's sizing takes no wiring capacitance on
-       md, dn and X, and the mirror rows put 80 fF to 130 fF on the folding
+     - Row 44. The mirror rows still put 76 fF to 130 fF on the folding
        nodes.
-     - ``peak`` and ``mc`` after extraction.
+     - ``peak`` and ``mc`` after extraction: peak error 0.34 % to 0.61 %,
+       INL 0.11 % to 0.18 % with K = 1.
    * - 43
      - The extracted ``mc`` runs are chaotic: the same deck gives 7.4 mV or
        53 mV for one sample depending on ngspice's compatibility mode, and
-       the samples spread from 1.8 mV to 53 mV, which a marginal write loop
-       explains.
+       the samples spread from 1.8 mV to 53 mV. In that sample (seed 2, with
+       signoff's start-up file) taking out every wiring capacitance gives
+       2.0 mV, taking out ch's alone -7.1 mV and md's alone -1.7 mV, and any
+       other single net's 13 mV to 54 mV: the write loop's turn-off is
+       marginal, so no one parasitic is the cause.
      - Misses mismatch.
-     - As row 42.
-     - ``mc`` after extraction.
+     - Row 44.
+     - ``mc`` after extraction: sigma 0.42 mV with K = 1.
+   * - 44
+     - (Change after rows 42 and 43.) K = 2 with the plan's 12 MHz
+       crossover leaves the write loop's turn-off marginal once the layout's
+       node capacitances are in.
+     - Misses peak error, INL and mismatch.
+     - K = 1: M1 and Md are both two units of 1 um x 2 fingers (4 um), so
+       M1's width and headroom are those of K = 2 and Md carries twice its
+       former current; the tails stay at 6 uA, so the crossover halves to
+       6.3 MHz at 85 C, and the sizing rule becomes at least 6 MHz. On the
+       schematic the peak error falls to 0.14 % to 0.22 % and the 50 ns
+       stretch row rises to 40 % to 56 %.
+     - ``peak``, ``mc`` and ``fast`` on the schematic and after extraction
+       (runs/2026-12-21-peakdet-sky130-layout); the sizing tests.
+
+Row 44 changes the plan's write-loop rule, so it was reviewed once more by a
+reviewer with only the requirements, the plan and a description of the
+change, with nothing simulated. Its cases follow; none is mended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 32 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix proposed
+     - Covered by
+   * - 45
+     - The lag at the peak, kappa / (2 (2 pi f_c)^2) of the amplitude, is
+       6.1 mV at full scale at 6.3 MHz, against the plan's 1.7 mV share. The
+       measured pass may rest on the read-entry step hiding part of the lag,
+       which returns once the droop is mended.
+     - Risk to peak error.
+     - Split each pulse's error into V(CH) before wr falls and the step
+       after it.
+     - ``peak`` after extraction: 0.34 % to 0.61 %; the split is not run.
+   * - 46
+     - With CH at its high corner f_c falls to 5.65 MHz, under the 6 MHz
+       rule, and the lag to 7.6 mV.
+     - Risk to peak error.
+     - The sizing rule takes CH's high corner already (the 6.3 MHz is with
+       CH high); a corner with passives high at 85 C is not in the
+       specification's five.
+     - The sizing test of the crossover at 85 C.
+   * - 47
+     - Where both input pairs conduct gm1 roughly doubles, so the lag steps
+       between 0.51 % and 0.13 % of the amplitude across 35 % to 60 % of the
+       range: about 1.3 mV to 1.9 mV of INL, which the nine amplitudes can
+       miss.
+     - Degrades INL.
+     - A ``peak`` run from 30 % to 60 % in 2.5 % steps.
+     - Not run. The nine amplitudes give 0.11 % to 0.18 % after extraction.
+   * - 48
+     - At ss -40 C Mdn needs 5.7 uA at the steepest slope, 95 % of one tail,
+       and the lifted node sinks about 10 uA against its 50 mV rise limit.
+     - Risk at ss -40 C.
+     - None.
+     - The sizing sweep at ss -40 C (``test_lifted_node_and_write_path_at_ss_cold``,
+       now swept to 12 uA into X): M1 reaches the peak current and the lift
+       rise holds.
+   * - 49
+     - Below 4 % to 5 % of the range the Md and Mdn poles stay under 3 f_c at
+       their largest current, about 20 degrees of margin for the 2 % pulse.
+     - Minor.
+     - None.
+     - ``peak``'s 5 % and 2 % pulses: -1.4 mV to +3.0 mV after extraction.
+   * - 50
+     - K = 1 copied to SG13G2 needs about 7.6 uA into Mdn, more than its
+       tails, and the 6 MHz floor asks tails of 8 uA to 11.4 uA, 41 uA to
+       63 uA in all against 60 uA.
+     - Risk to the SG13G2 port.
+     - Size the SG13G2 write loop on its own.
+     - The SG13G2 schematic, not built.
+   * - 51
+     - Once the droop is mended, CH at a tenth raises the read-entry step to
+       about 10 mV only, and ch_tenth_error rests on ringing that K = 1 has
+       weakened.
+     - Risk to a fault.
+     - None.
+     - ``ch_tenth_error`` after extraction.
+   * - 52
+     - The 50 ns stretch row moves further out of reach.
+     - Minor (stretch).
+     - None; the row gates nothing.
+     - ``fast``: 39 % to 55 % after extraction.

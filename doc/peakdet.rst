@@ -123,7 +123,7 @@ Write path
 
 In the write phase X reaches the diode-connected NMOS Mdn through a
 transmission gate. Mn mirrors Mdn out of the PMOS diode Md, and M1 mirrors Md
-with K = 2 through the switch stack S1A and S1B into CH. The sources of Mdn and
+with K = 1 through the switch stack S1A and S1B into CH. The sources of Mdn and
 Mn sit on the lifted node ``lift``, about 0.21 V, held by a flipped voltage
 follower from the gate voltage ``lh`` of a long NMOS diode, so that X at its
 lowest turns Mn fully off.
@@ -195,14 +195,14 @@ Sizing
        volt) times the range
      - 4.43 uA
    * - input-pair tails
-     - each pair alone meets K gm1 / (2 pi CH) of 12 MHz at 85 C with CH at
+     - each pair alone meets K gm1 / (2 pi CH) of 6 MHz at 85 C with CH at
        its high corner, gm from the slope factor measured at the pair's bias,
        and K reduced to 0.78 K for the NMOS pair, because M1 has little
        voltage across it at the top of the range
      - 6 uA (NMOS), 6 uA (PMOS)
    * - write-loop crossover
      - the weaker pair alone, CH at its high corner
-     - 12.5 MHz at 85 C, 14.9 MHz at 27 C, 19.2 MHz at -40 C
+     - 6.3 MHz at 85 C, 7.5 MHz at 27 C, 9.6 MHz at -40 C
    * - folding sources and sinks
      - the branch current plus half of each tail
      - 9 uA and 9 uA
@@ -248,7 +248,7 @@ the right. The mirrors whose source is the ring's net tie every source column
 to the ring in li1. The five MIM devices are single plates, the top plate
 brought out on met4 to a met3 pad.
 
-.. list-table:: Floorplan of the SKY130 block (commit 60b5084)
+.. list-table:: Floorplan of the SKY130 block
    :header-rows: 1
    :widths: 10 36 18 18 18
 
@@ -293,18 +293,18 @@ brought out on met4 to a met3 pad.
      - 102.14 x 4.77
      - 487
    * - 3
-     - ``K``, Md and M1
+     - ``K``, Md and M1, two units each
      - 147.73, 33.48
-     - 6.25 x 4.68
-     - 29
+     - 7.31 x 4.68
+     - 34
    * - 3
      - ``W``, Mdn and Mn
-     - 155.25, 33.48
+     - 156.31, 33.48
      - 12.59 x 5.31
      - 67
    * - 3
      - ``AIP``, PMOS input pair
-     - 169.11, 33.48
+     - 170.17, 33.48
      - 7.31 x 8.86
      - 65
    * - 4
@@ -352,77 +352,12 @@ block at d244431 the RC and C netlists gave the same droop at tt (13.28 mV and
 13.27 mV) and a nominal ``mc`` error of 8.0 mV and 9.2 mV
 (runs/2026-12-21-peakdet-sky130-layout).
 
-Measured after extraction
--------------------------
-
-The figures below are signoff's, on the C extraction of the block at commit
-60b5084 (runs/2026-12-21-peakdet-sky130-layout), beside the schematic's at
-b9254d9, the same circuit. Every row but the supply current and the area
-misses, and the first four stand in ``signoff/pending`` with these figures.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Peak error (%), schematic / extracted
-     - INL (%)
-     - Droop (mV)
-     - Supply (uA)
-   * - tt 27 C
-     - 0.236 / 1.364
-     - 0.033 / 0.606
-     - 0.81 / 5.32
-     - 35.99 / 35.98
-   * - ss -40 C
-     - 0.226 / 1.290
-     - 0.056 / 0.501
-     - 0.53 / 4.47
-     - 35.11 / 35.08
-   * - ss 85 C
-     - 0.273 / 1.305
-     - 0.032 / 0.532
-     - 0.96 / 5.48
-     - 36.33 / 36.30
-   * - ff -40 C
-     - 0.202 / 1.425
-     - 0.057 / 0.785
-     - 0.69 / 5.18
-     - 35.41 / 35.42
-   * - ff 85 C
-     - 0.305 / 2.816
-     - 0.117 / 1.693
-     - 1.24 / 6.33
-     - 36.69 / 36.69
-   * - limit
-     - 1
-     - 0.25
-     - 2
-     - 60
-
-At tt over 40 samples the peak-error sigma is 10.4 mV (0.33 mV on the
-schematic) and the op-amp's own offset sigma 4.90 mV (4.62 mV), so the
-mismatch ratio is 2.12 against 0.25. The area is 18356 um2 against 20000 um2.
-The 50 ns stretch row reads 14.8 % to 33.6 % (15.3 % to 35.8 %), and the droop
-rate at 27 C 8352 mV/s (2141 mV/s).
-
-Every pulse reads 3 mV to 34 mV high. Three parasitics account for the moves.
-The write loop turns off late: the extracted wiring adds 17 fF on Md's gate
-(md), 29 fF on dn, 25 fF on X and 76 fF to 130 fF on the four folding nodes,
-whose trunks run the length of the 335 um and 170 um mirror rows, and in the
-worst Monte Carlo sample M1's gate rises to within 0.1 V of vdd before the
-peak, falls back and lets CH overshoot by 36 mV. ch carries 69 fF of wiring,
-52 fF of it to vss, which only adds to CH; its couplings to nets that move at
-read entry (nn 2.3 fF, the Miller plate's top anz 2.1 fF, the folding node
-afbr 1.7 fF) make the read-entry step that the droop's first window holds.
-``out`` carries 97 fF beside its 1 pF load, which slows the read loop by a
-tenth. The supply current does not move. Design review rows 32 to 43 list
-each case and what is not mended.
-
 Measured on the schematic
 -------------------------
 
-The figures below are signoff's, on the schematic netlist at commit b9254d9
-(runs/2026-12-20-peakdet-sky130-schematic).
+The figures below are signoff's (``signoff sim --schematic``), on the schematic
+netlist of the design with K = 1 (runs/2026-12-21-peakdet-sky130-layout). The
+design with K = 2 is in runs/2026-12-20-peakdet-sky130-schematic.
 
 .. list-table::
    :header-rows: 1
@@ -433,28 +368,28 @@ The figures below are signoff's, on the schematic netlist at commit b9254d9
      - Droop (mV)
      - Supply (uA)
    * - tt 27 C
-     - 0.236
-     - 0.033
+     - 0.145
+     - 0.085
      - 0.81
-     - 35.99
+     - 36.00
    * - ss -40 C
-     - 0.226
-     - 0.056
+     - 0.165
+     - 0.129
      - 0.53
      - 35.11
    * - ss 85 C
-     - 0.273
-     - 0.032
+     - 0.162
+     - 0.076
      - 0.96
-     - 36.33
+     - 36.34
    * - ff -40 C
-     - 0.202
-     - 0.057
+     - 0.137
+     - 0.111
      - 0.69
      - 35.41
    * - ff 85 C
-     - 0.305
-     - 0.117
+     - 0.215
+     - 0.058
      - 1.24
      - 36.69
    * - limit
@@ -464,20 +399,78 @@ The figures below are signoff's, on the schematic netlist at commit b9254d9
      - 60
 
 At tt over 40 fixed-seed samples the peak error of a half-scale pulse has a
-sigma of 0.33 mV against 1.5 mV, and the op-amp's own offset a sigma of
-4.62 mV, a ratio of 0.071 against 0.25. Every pulse reads high, by about 1 mV
-at the bottom of the range and 2 mV to 4 mV at full scale. The part that grows
-with the amplitude is the turn-off overshoot of the write loop, and most of
-the rest is the bleed's PMOS stack, which is out of saturation when the loop
-has stopped and so passes less than the read sink takes (design review,
-row 27).
+sigma of 0.36 mV against 1.5 mV, and the op-amp's own offset a sigma of
+4.60 mV, a ratio of 0.079 against 0.25. The pulses read from 2 mV low to
+2.6 mV high. The two stretch rows are missed: at 50 ns peaking the error is
+40 % to 56 % of the range, because the write loop's crossover is near 6 MHz,
+and the droop rate at 27 C reads about 2.1 V/s, because the bench's second
+window opens 150 ns after rd rises while the read loop is still settling. The
+leakage on CH alone gives about 15 mV/s at full scale and 214 mV/s at the
+bottom of the range (runs/2026-12-20-finding05-gmin).
 
-The two stretch rows are missed. At 50 ns peaking the error is 15 % to 36 %
-of the range, because the write loop's crossover is near 12 MHz. The droop
-rate at 27 C reads about 2 V/s, because the bench's second window opens 150 ns
-after rd rises while the read loop is still settling. The leakage on CH alone
-gives about 15 mV/s at full scale and 214 mV/s at the bottom of the range
-(runs/2026-12-20-finding05-gmin).
+Measured after extraction
+-------------------------
+
+The figures below are signoff's, on the C extraction of the block with K = 1
+(runs/2026-12-21-peakdet-sky130-layout), beside the schematic's. Every row but
+the droop is met, and the droop stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Peak error (%), schematic / extracted
+     - INL (%)
+     - Droop (mV)
+     - Supply (uA)
+   * - tt 27 C
+     - 0.145 / 0.425
+     - 0.085 / 0.129
+     - 0.81 / 5.41
+     - 36.00 / 35.99
+   * - ss -40 C
+     - 0.165 / 0.423
+     - 0.129 / 0.181
+     - 0.53 / 4.47
+     - 35.11 / 35.09
+   * - ss 85 C
+     - 0.162 / 0.528
+     - 0.076 / 0.114
+     - 0.96 / 5.58
+     - 36.34 / 36.31
+   * - ff -40 C
+     - 0.137 / 0.336
+     - 0.111 / 0.163
+     - 0.69 / 5.25
+     - 35.41 / 35.42
+   * - ff 85 C
+     - 0.215 / 0.608
+     - 0.058 / 0.119
+     - 1.24 / 6.57
+     - 36.69 / 36.70
+   * - limit
+     - 1
+     - 0.25
+     - 2
+     - 60
+
+At tt over 40 samples the peak-error sigma is 0.42 mV (0.36 mV on the
+schematic) and the op-amp's offset sigma 4.23 mV, a mismatch ratio of 0.100
+against 0.25. The area is 18356 um2 against 20000 um2. The 50 ns stretch row
+reads 39 % to 55 %, and the droop rate at 27 C 8339 mV/s.
+
+The droop, the peak error and the INL move by more than a quarter of their
+margins, and the extracted parasitics account for each. ch carries 69 fF of
+wiring, 52 fF of it to vss, which only adds to CH; its couplings to nets that
+move at read entry (nn 2.3 fF, the Miller plate's top anz 2.1 fF, the folding
+node afbr 1.7 fF) make the read-entry step that the droop's first window
+holds, 4.5 mV to 6.6 mV, which also lifts every held value by a few mV. The
+write loop turns off later with 17 fF of wiring on Md's gate (md), 29 fF on
+dn, 25 fF on X and 76 fF to 130 fF on the four folding nodes, whose trunks run
+the length of the 335 um and 170 um mirror rows; with K = 2 that made the
+turn-off marginal (peak error up to 2.8 %, sigma 10.4 mV), and K = 1 halves
+the crossover so that it settles (design review, rows 42 to 44). ``out``
+carries 97 fF beside the bench's 1 pF load. The supply current does not move.
 
 Testbenches
 -----------
@@ -551,8 +544,7 @@ Faults
      - ``tests/faults/ring_gap.patch``, every ring without its top tap
      - the layout check, which names the input pair's open ring
 
-On the schematic the first three were caught
-(runs/2026-12-20-peakdet-sky130-schematic). After extraction the rows they
-must fail already miss without them, so they can't be caught and stand in
-``signoff/pending``; the four layout faults are caught
-(runs/2026-12-21-peakdet-sky130-layout).
+After extraction six are caught (runs/2026-12-21-peakdet-sky130-layout).
+``ch_tenth_droop`` can't be, because the droop misses without it, and it
+stands in ``signoff/pending``; on the schematic it was caught
+(runs/2026-12-20-peakdet-sky130-schematic).

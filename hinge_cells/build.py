@@ -10,6 +10,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m hinge_cells.build")
     parser.add_argument("--kit", required=True)
     parser.add_argument("--out", default="build")
+    parser.add_argument("--cells", action="store_true", help="the test cells alone, without the blocks")
     args = parser.parse_args(argv)
     kit = kits.get(args.kit)
     spice = Path(args.out) / kit.name / "spice"
@@ -21,7 +22,7 @@ def main(argv=None):
         layout.write(circuit, kit, gds / f"{circuit.name}.gds")
         print(f"{kit.name} {circuit.name}")
 
-    if kit.name in peakdet_design.FACTS:
+    if kit.name in peakdet_design.FACTS and not args.cells:
         circuit = peakdet.describe(kit.name)
         netlist.write(circuit, kit, spice / f"{circuit.name}.spice")
         layout.write(circuit, kit, gds / f"{circuit.name}.gds")

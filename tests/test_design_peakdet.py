@@ -130,7 +130,7 @@ def test_chosen_sizes_meet_their_hand_bounds():
     design.check("leak_droop", design.droop(bound, SIZES.ch))
 
 
-@pytest.mark.parametrize("quantity, limit", [("crossover", 12e6), ("lift", 0.2), ("md_gate", 0.3)])
+@pytest.mark.parametrize("quantity, limit", [("crossover", 6e6), ("lift", 0.2), ("md_gate", 0.3)])
 def test_just_under_a_floor_fails(quantity, limit):
     assert design.check(quantity, limit * (1 + 1e-6)) == limit * (1 + 1e-6)
     with pytest.raises(design.SizingError, match="past its bound"):
@@ -261,11 +261,12 @@ def sweep_write(folder, corner, celsius, level=FACTS.vin_hi):
     current, then the read sink in read."""
     peak = SIZES.m1_peak
     saved = [device(name, kind, "id") for name, kind in [("wb1", "nmos"), ("wb2", "nmos"), ("ka1", "pmos"),
-                                                         ("kb1", "pmos"), ("kb2", "pmos"), ("pu1", "pmos")]]
+                                                         ("kb1", "pmos"), ("kb2", "pmos"), ("pu1", "pmos"),
+                                                         ("ka2", "pmos")]]
     gms = {kind: [device(name, kind, "gm") for name in names] for kind, names in SIDE_A.items()}
-    control = [f"save all {' '.join(saved + gms['nmos'] + gms['pmos'])}", "dc ix -1u 6u 0.25u",
+    control = [f"save all {' '.join(saved + gms['nmos'] + gms['pmos'])}", "dc ix -1u 12u 0.25u",
                "let headroom = v(md) - v(lift)", "let drop = v(m1d) - v(ch)", f"let mn = {saved[0]} + {saved[1]}",
-               f"let md = abs({saved[2]})", f"let m1 = abs({saved[3]}) + abs({saved[4]})", f"let bleed = abs({saved[5]})",
+               f"let md = abs({saved[2]}) + abs({saved[6]})", f"let m1 = abs({saved[3]}) + abs({saved[4]})", f"let bleed = abs({saved[5]})",
                f"let gm_nmos = {' + '.join(gms['nmos'])}", f"let gm_pmos = {' + '.join(gms['pmos'])}",
                "meas dc lift_low find v(lift) at=0", "meas dc m1_largest max i(vch)"]
     control += [f"meas dc {name} find {what} when i(vch)={peak}" for name, what in

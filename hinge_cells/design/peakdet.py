@@ -6,7 +6,7 @@ CHARGE = 1.602176634e-19
 
 SHAPER_ORDER = 4
 PEAKING = 500e-9
-WRITE_CROSSOVER = 12e6
+WRITE_CROSSOVER = 6e6
 KT_NOISE = 1e-4
 HOLD_TIME = 20e-6
 LEAK_DROOP = 1e-3
@@ -317,7 +317,7 @@ def even_units(current, unit):
     return 2 * math.ceil(current / unit / 2 - 1e-9)
 
 
-def size(kit_name, ch=1e-12, k=2, load=1e-12):
+def size(kit_name, ch=1e-12, k=1, load=1e-12):
     facts = facts_of(kit_name)
     for value, what in ((ch, "CH"), (k, "the mirror ratio K"), (load, "the load")):
         positive(value, what)
@@ -358,7 +358,7 @@ def size(kit_name, ch=1e-12, k=2, load=1e-12):
             "reset": Unit(0.42, 0.15, 1),
             "logic_n": Unit(0.42, 0.15, 1), "logic_p": Unit(0.84, 0.15, 1),
         },
-        counts={"input": 2, "write_n": 2, "md": 1, "bleed_stack": 2},
+        counts={"input": 2, "write_n": 2, "md": 2, "bleed_stack": 2},
         plates={"follower": 2.0, "lift": 10.0, "release": 6.0},
     )
     sizes.crossover = {celsius: min(crossovers(sizes, facts, ch_high)[celsius, kind] for kind in ("nmos", "pmos"))
