@@ -331,9 +331,10 @@ by a via and a met2 stub to the nearest free node; a pin narrower than a via's
 reach takes a short jog to its column. Nets are routed one at a time, those
 with fewer pins first and the supplies last, and the nets that fail go first
 in the next round, for eight rounds at most. A net that still fails stops the
-build. ch goes first, and the grid tracks beside its wires are left empty. Unrelated met3 keeps 1.2 um from a MIM bottom plate (capm.2b).
-The inputs' matched nets between groups (the folding nodes) are not on
-mirrored tracks there; the plan's channel router serves two rows only.
+build. ch goes first, and the grid tracks beside its wires are left empty.
+Unrelated met3 keeps 1.2 um from a MIM bottom plate (capm.2b). The inputs'
+matched nets between groups (the folding nodes) are not on mirrored tracks
+there; the plan's channel router serves two rows only.
 
 Inside the block the contacts of the guard rings and the gate bars, and the
 top-plate vias, lie at a 2 um pitch where the primitives otherwise use their

@@ -11,3 +11,16 @@
 The second `make`, inside `make check`, found `.venv/installed` newer than `pyproject.toml` and installed nothing. The pip download took a few seconds of the 17 s; a slower link to PyPI lengthens the first `make` alone.
 
 Sign-off verdicts in the same run: hinge_sky130 and hinge_sg13g2 SIGNOFF PASS, peakdet_sky130 SIGNOFF OPEN on its pending rows only; the cross-checks passed.
+
+## At ddb7f2e, with the peak detector's layout
+
+The same command on a fresh clone of ddb7f2e, on two other cores of the machine (`taskset -c 2,3`) while nothing else ran on them.
+
+| step | time | what it did |
+|---|---|---|
+| `make` | 35 s | the same install, and both kits' cells with the SKY130 peak detector's netlist and layout |
+| `make check` | 2106 s | pytest (731 passed, 2 xfailed, 117 s), the layout check, the three sign-off configurations two at a time (peakdet_sky130: spec 1098 s, faults 717 s), the cross-checks and the pending list |
+| `.ci/run` in all | 2141 s | exit 0 |
+
+Verdicts: hinge_sky130 and hinge_sg13g2 SIGNOFF PASS, peakdet_sky130 SIGNOFF OPEN on its pending rows only; the cross-checks passed. The slowest bench is the peak detector's `peak` (106 s of CPU a corner on the extracted netlist), run at five corners for the specification and five more under ch_tenth_error.
+
