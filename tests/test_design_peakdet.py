@@ -66,7 +66,8 @@ def simulate(folder, corner, celsius, sources, control):
         ".control", *control, ".endc", ".end"]
     (folder / "run.sp").write_text("\n".join(deck) + "\n")
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
+    # a guard against a hung run, not a limit: eight runs may share two cores
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=900)
     log = result.stdout + result.stderr
     assert result.returncode == 0, log[-3000:]
     assert not re.search(r"(?im)^\s*error|fatal|failed!|can't find|cannot open", log), log[-3000:]
@@ -289,7 +290,7 @@ SWEEPS = [("ss", design.COLD, FACTS.vin_hi), ("ff", design.HOT, FACTS.vin_hi),
 def sweeps(tmp_path_factory):
     # one folder and one ngspice thread a run, the runs side by side
     folders = [tmp_path_factory.mktemp(f"{corner}{int(celsius)}") for corner, celsius, _ in SWEEPS]
-    with ThreadPoolExecutor(len(SWEEPS)) as pool:
+    with ThreadPoolExecutor(min(len(SWEEPS), len(os.sched_getaffinity(0)))) as pool:
         results = pool.map(lambda case: sweep_write(case[0], *case[1]), zip(folders, SWEEPS))
         return dict(zip(SWEEPS, results))
 
