@@ -21,22 +21,26 @@ $(VENV)/installed: pyproject.toml
 test: all
 	$(PYTHON) -m pytest -q
 
-# two configurations at a time, and every one runs even when another fails
+# two configurations at a time, the longest first, and every one runs even when another fails
+LONGEST_FIRST = peakdet_sky130 peakdet_sg13g2
+
 signoff: all
-	$(MAKE) -k -j2 $(addprefix signoff-,$(CONFIGS))
+	$(MAKE) -k -j2 $(addprefix signoff-,$(filter $(LONGEST_FIRST),$(CONFIGS)) $(filter-out $(LONGEST_FIRST),$(CONFIGS)))
 
 $(addprefix signoff-,$(CONFIGS)): signoff-%:
 	signoff run signoff/$*.toml
 
-# the pair's Monte Carlo sigma against each kit's matching coefficients, every kit even when one fails,
-# and the peak bench at tt against the ideal-switch bench
+# the pair's Monte Carlo sigma against each kit's matching coefficients and the peak bench at tt against
+# the ideal-switch bench, every kit even when one fails
 crosscheck: $(VENV)/installed
 	status=0; \
 	for kit in $(KITS); do \
 		$(PYTHON) -m hinge_cells.pelgrom build/signoff/hinge_$$kit/report.json --extracted --kit $$kit || status=1; \
 	done; \
-	$(PYTHON) -m hinge_cells.peakcheck build/signoff/peakdet_sky130/spec/peak/tt/run.log \
-		--limits signoff/peakdet_sky130.limits.toml --pending signoff/pending || status=1; \
+	for kit in $(KITS); do \
+		$(PYTHON) -m hinge_cells.peakcheck build/signoff/peakdet_$$kit/spec/peak/tt/run.log \
+			--limits signoff/peakdet_$$kit.limits.toml --pending signoff/pending || status=1; \
+	done; \
 	exit $$status
 
 # centroids, dummies and guard rings of every built cell with a match file, on every kit

@@ -22,10 +22,11 @@ def main(argv=None):
         layout.write(circuit, kit, gds / f"{circuit.name}.gds")
         print(f"{kit.name} {circuit.name}")
 
-    if kit.name in peakdet_design.FACTS and not args.cells:
+    if kit.name in peakdet_design.KNOWN and not args.cells:
         circuit = peakdet.describe(kit.name)
         netlist.write(circuit, kit, spice / f"{circuit.name}.spice")
-        layout.write(circuit, kit, gds / f"{circuit.name}.gds")
+        if kit.name in peakdet.LAID_OUT:
+            layout.write(circuit, kit, gds / f"{circuit.name}.gds")
         print(f"{kit.name} {circuit.name}")
 
 

@@ -18,8 +18,15 @@ for corner in "$@"; do
   mkdir -p "$work"
   cp "$here/cells.spice" "$work/cells.spice"
 
-  # the start-up settings of signoff's sky130 runs
-  printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n' > "$work/.spiceinit"
+  # the start-up settings of signoff's runs on the corner's kit
+  printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n' > "$work/.spiceinit"
+  if grep -q ihp-sg13g2 "$here/corners/$corner.sp"; then
+    for osdi in mosvar psp103 psp103_nqs r3_cmc; do
+      echo "osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/$osdi.osdi" >> "$work/.spiceinit"
+    done
+  else
+    echo 'set ngbehavior=hsa' >> "$work/.spiceinit"
+  fi
 
   # ch, nn and the feedback side of nn as ports, for decks that force or break them
   sed 's/^\.subckt peakdet \(.*\)$/.subckt peakdet_ch \1 ch/' "$here/cells.spice" > "$work/cells_ch.spice"
@@ -28,5 +35,10 @@ for corner in "$@"; do
 
   { cat "$here/corners/$corner.sp"; sed "s|\$ROOT|$root|g; s|\$WORK|$work|g" "$here/$deck"; } > "$work/run.sp"
   (cd "$work" && SPICE_USERINIT_DIR="$work" OMP_NUM_THREADS=1 ngspice -b run.sp > run.log 2>&1) || { tail -20 "$work/run.log"; exit 1; }
+  # ngspice exits 0 on an error inside the control section
+  if grep -Eiq '^ *error( |:)|fatal|can.t find|cannot open|failed!' "$work/run.log"; then
+    grep -Ei '^ *error( |:)|fatal|can.t find|cannot open|failed!' "$work/run.log" | head -5 >&2
+    exit 1
+  fi
   grep -E '^[a-z][a-z_0-9]* += ' "$work/run.log" | sed "s/^/$corner /"
 done

@@ -15,9 +15,9 @@ def transmission(name, a, b, on, off, units):
     return [switch(f"{name}N", "nmos", a, on, b, units), switch(f"{name}P", "pmos", a, off, b, units)]
 
 
-def inverter(name, a, y, units):
-    return [mos(f"{name}N", "nmos", y, a, "vss", units["logic_n"]),
-            mos(f"{name}P", "pmos", y, a, "vdd", units["logic_p"])]
+def inverter(name, a, y, units, kinds=("logic_n", "logic_p")):
+    return [mos(f"{name}N", "nmos", y, a, "vss", units[kinds[0]]),
+            mos(f"{name}P", "pmos", y, a, "vdd", units[kinds[1]])]
 
 
 def stack(name, kind, top, gate, bottom, unit, count):
@@ -70,12 +70,26 @@ def describe(kit_name="sky130", sizes=None):
         "K", "pmos", write_p.w, write_p.l, write_p.fingers, [sizes.counts["md"], sizes.counts["md"] * sizes.k],
         {"d0": "md", "d1": "m1d", "g": "md", "s": "vdd", "b": "vdd"})
     bleeds = sizes.counts["bleed_stack"]
+
+    # x detector, a copy of Mdn against a copy of the bleed: while Mdn carries less
+    # than the bleed, S1's outer half opens and M1's drain goes to the lifted node;
+    # the dump's inverter has a low threshold, so it closes after S1 opens.
+    # wy falls only to the lifted node, so S1's pmos gate takes wy restored
+    if sizes.counts["detector"]:
+        detector = (stack("DL", "pmos", "wy", "vbp", "vdd", bias_p, bleeds)
+                    + [mos("DX", "nmos", "wy", "dn", "lift", write_n, sizes.counts["write_n"])]
+                    + inverter("IX", "wy", "wyb", units) + inverter("IY", "wyb", "wyc", units)
+                    + inverter("ID", "wyb", "wyd", units, ("logic_n", "tie_p"))
+                    + [switch("DM", "nmos", "m1d", "wyd", "lift", units)])
+        outer_on, outer_off = "wyb", "wyc"
+    else:
+        detector, (outer_on, outer_off) = [], ("rdb", "rd")
     write = (transmission("XS", "x", "dn", "wr", "wrb", units)
              + [switch("XP", "nmos", "dn", "wrb", "lift", units),
                 mos("XF", "nmos", "vdd", "lh", "x", units["x_floor"]),
                 switch("CLP", "pmos", "md", "release", "vdd", units),
-                mos("S1AP", "pmos", "m1d", "rd", "mid", units["s1_outer"]),
-                mos("S1AN", "nmos", "m1d", "rdb", "mid", units["s1_outer"]),
+                mos("S1AP", "pmos", "m1d", outer_off, "mid", units["s1_outer"]),
+                mos("S1AN", "nmos", "m1d", outer_on, "mid", units["s1_outer_n"]),
                 mos("S1BP", "pmos", "mid", "wrb", "ch", units["s1_inner"]),
                 mos("S1BN", "nmos", "mid", "wr", "ch", units["s1_inner"]),
                 mos("S1DP", "pmos", "ch", "wr", "ch", units["s1_dummy"]),
@@ -84,7 +98,8 @@ def describe(kit_name="sky130", sizes=None):
                 mos("TMP", "pmos", "mid", "rdb", "out", units["tie_p"])]
              + stack("PU", "pmos", "md", "vbp", "vdd", bias_p, bleeds)
              + [switch("RSW", "nmos", "x", "rd", "xs", units)]
-             + stack("RS", "nmos", "xs", "ibias", "vss", bias_n, bleeds))
+             + stack("RS", "nmos", "xs", "ibias", "vss", bias_n, bleeds)
+             + detector)
 
     # reset stack to vrst, middle node on out in read
     reset = [mos("R1", "nmos", "ch", "rst", "midr", units["reset"]),
@@ -110,6 +125,9 @@ def describe(kit_name="sky130", sizes=None):
     groups = [group_bias_n, group_bias_p, group_write_n, group_write_p] + amplifier_groups
     return Circuit("peakdet", list(PORTS), devices, rows(devices, groups), groups, FLOORPLAN)
 
+
+# kits whose floorplan is drawn; elsewhere only the netlist is written
+LAID_OUT = ("sky130",)
 
 # tiers from the bottom up
 # the input pairs, CH, the write mirrors and the loose devices on the hold node and the write path meet

@@ -1,11 +1,14 @@
 import math
 from dataclasses import dataclass, field
 
+from hinge_cells import kits
+
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 
 SHAPER_ORDER = 4
 PEAKING = 500e-9
+ARMED_WAIT = 10e-6
 WRITE_CROSSOVER = 6e6
 KT_NOISE = 1e-4
 HOLD_TIME = 20e-6
@@ -17,6 +20,9 @@ LIFT_FLOOR = 0.2
 LIFT_RISE = 0.05
 MD_GATE_FLOOR = 0.3
 MILLER_MARGIN = 2.2
+OUTPUT_CURRENT = 12e-6
+REFERENCE = 1e-6
+REFERENCE_UNITS = 2
 HOT = 85.0
 COLD = -40.0
 ROOM = 27.0
@@ -28,15 +34,31 @@ class SizingError(ValueError):
 
 
 @dataclass(frozen=True)
+class Unit:
+    w: float
+    l: float
+    fingers: int = 2
+
+    @property
+    def squares(self):
+        return self.w * self.fingers / self.l
+
+
+@dataclass(frozen=True)
 class Facts:
-    """Kit figures the sizing reads: supply and range, MIM density and its
-    low corner, the weak-inversion slope factor of long devices and the one
-    that gives the input pairs' gm at their bias, M1's share of K where each
-    pair conducts alone, the off currents of a 1/1 device at ff 85 C
-    with the range across it, the on conductance of a short switch per square
-    at ss -40 C, the long-channel gate voltages at 0.25 uA a square and the
-    specific current 2 n mu Cox (kT/q)^2 of a long nmos per square, by corner and
-    temperature, from its gm / Id at 4 uA a square."""
+    """Kit figures the sizing reads, kept in the kit module: supply and range,
+    MIM density and its low corner, the charge that entering the read phase
+    puts on CH per volt of the phase signals at tt (the plan's Cgd of M1 times
+    its gate swing), the weak-inversion slope factor of long
+    devices and the one that gives the input pairs' gm at their bias, M1's
+    share of K where each pair conducts alone, the off currents of a 1/1
+    device at ff 85 C with the range across it, the on conductance of a short
+    switch per square at ss -40 C, the long-channel gate voltages at 0.25 uA a
+    square, the specific current 2 n mu Cox (kT/q)^2 of a long nmos per square,
+    by corner and temperature, from its gm / Id at 4 uA a square, the current
+    of one bias unit mirrored from the 1 uA reference, and the off current of a
+    1/1 device on CH in read, whose gate sits the range's margin beyond its
+    source."""
     vdd: float
     vin_lo: float
     vin_hi: float
@@ -46,46 +68,62 @@ class Facts:
     pair_slope: dict
     pair_mirror: dict
     leak_on_ch: float
-    m1_gate_overlap: float
+    entry_coupling: float
     off_current: dict
     switch_conductance: dict
     vsg_cold: float
     specific_current: dict
+    bias_unit: float
+    off_current_held: dict
 
 
-FACTS = {
-    "sky130": Facts(vdd=1.8, vin_lo=0.3, vin_hi=1.5, mim_density=2.0e-15, mim_density_low=1.78e-15,
-                    slope_factor=1.4, pair_slope={"nmos": 1.7, "pmos": 2.2}, pair_mirror={"nmos": 0.78, "pmos": 1.0},
-                    leak_on_ch=50e-12, m1_gate_overlap=0.3e-15,
-                    off_current={"nmos": 2.3e-12, "pmos": 0.44e-12},
-                    switch_conductance={"nmos": 129e-6, "pmos": 23.3e-6},
-                    vsg_cold=1.17,
-                    specific_current={("ss", COLD): 0.75e-6, ("tt", ROOM): 0.98e-6, ("ff", HOT): 1.2e-6}),
+@dataclass(frozen=True)
+class Choice:
+    """What the sizing leaves to the designer on each kit: the mirror ratio K,
+    the creep budget of the armed wait and the units that differ from UNITS."""
+    k: int
+    creep: float
+    units: dict = field(default_factory=dict)
+
+
+UNITS = {
+    "bias_n": Unit(1.0, 2.0), "bias_p": Unit(1.0, 2.0),
+    "cascode_bias": Unit(0.42, 4.0, 1),
+    "input_n": Unit(1.0, 0.5), "input_p": Unit(2.0, 0.25),
+    "cascode_p": Unit(2.0, 0.5), "cascode_n": Unit(2.0, 0.5),
+    "output": Unit(2.0, 0.5, 4), "nulling": Unit(0.42, 0.7, 1),
+    "lift_ref": Unit(0.42, 4.0, 1), "follower": Unit(2.0, 0.5), "shunt": Unit(2.0, 0.15),
+    "write_n": Unit(1.0, 0.8), "write_p": Unit(1.0, 0.25),
+    "switch_n": Unit(0.42, 0.15, 1), "switch_p": Unit(0.84, 0.15, 1), "x_floor": Unit(2.0, 0.15),
+    "s1_outer": Unit(0.42, 0.15, 1), "s1_outer_n": Unit(0.42, 0.15, 1), "s1_inner": Unit(0.42, 0.15), "s1_dummy": Unit(0.42, 0.15, 1),
+    "tie_n": Unit(0.42, 1.0, 1), "tie_p": Unit(0.42, 1.0, 1),
+    "reset": Unit(0.42, 0.15, 1),
+    "logic_n": Unit(0.42, 0.15, 1), "logic_p": Unit(0.84, 0.15, 1),
 }
-KNOWN = tuple(FACTS)
+
+CHOICES = {
+    "sky130": Choice(k=1, creep=0.5e-3),
+    # K = 2 keeps the tails within the supply row at 1.2 V; wider input units with
+    # 2 um2 of gate a side for their gm / Id; M1 at L = 0.5 for its output conductance;
+    # a smaller output device, whose gate then sits where the folded cascode keeps its gain
+    # at ff 85 C; a long nmos half in S1's outer switch, which leaks from CH once S1 opens
+    "sg13g2": Choice(k=2, creep=0.6e-3, units={
+        "input_n": Unit(2.0, 0.25), "input_p": Unit(2.0, 0.25), "write_p": Unit(1.0, 0.5),
+        "output": Unit(1.0, 0.5, 2), "s1_outer_n": Unit(0.42, 0.5, 1)}),
+}
+KNOWN = tuple(CHOICES)
 
 
 def facts_of(kit_name):
-    if kit_name not in FACTS:
+    if kit_name not in CHOICES:
         raise SizingError(f"no sizing facts for kit {kit_name!r}, only for {', '.join(KNOWN)}")
-    return FACTS[kit_name]
+    return Facts(**kits.get(kit_name).sizing)
 
 
 def positive(value, what):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
         raise SizingError(f"{what} must be a positive number, not {value!r}")
     return value
-
-
-@dataclass(frozen=True)
-class Unit:
-    w: float
-    l: float
-    fingers: int = 2
-
-    @property
-    def squares(self):
-        return self.w * self.fingers / self.l
 
 
 @dataclass
@@ -124,10 +162,10 @@ def unit_pulse_slope(order=SHAPER_ORDER, peaking=PEAKING):
 
 def hold_bounds(facts):
     """Least CH for kT/C at 85 C, for the leakage over the hold and for the
-    read-entry step."""
+    read-entry step, each within its share of the droop."""
     return {"thermal": BOLTZMANN * (HOT + 273.15) / KT_NOISE ** 2,
             "leakage": facts.leak_on_ch * HOLD_TIME / LEAK_DROOP,
-            "step": facts.m1_gate_overlap * facts.vdd / STEP_DROOP}
+            "step": facts.entry_coupling * facts.vdd / STEP_DROOP}
 
 
 def hold_capacitance(facts):
@@ -174,11 +212,14 @@ def crossovers(sizes, facts, ch=None):
 
 
 def stage_currents(sizes):
-    """Mirror outputs as drawn, units times the bias unit current."""
+    """Mirror outputs as drawn, units times the bias unit current; the read sink
+    is a stack on the reference's gate with little drain voltage, so it takes
+    its share of the reference."""
     unit = sizes.bias_unit_current
     return {"tail": sizes.tail_units * unit, "tail_p": sizes.tail_p_units * unit, "top": sizes.top_units * unit,
             "fold": sizes.fold_units * unit,
-            "output": sizes.output_units * unit, "bleed": unit / sizes.counts["bleed_stack"]}
+            "output": sizes.output_units * unit, "bleed": unit / sizes.counts["bleed_stack"],
+            "sink": REFERENCE / REFERENCE_UNITS / sizes.counts["bleed_stack"]}
 
 
 def miller_capacitance(gm1, gm2, load):
@@ -196,12 +237,11 @@ def reset_resistance_max(ch):
 
 
 def leakage_bound(facts, devices, offset, celsius=HOT):
-    """Leakage on CH if every device on it were at zero gate drive with the
-    offset across it: the off current of a 1/1 device scaled by squares and by
-    1 - exp(-offset / kT/q). The real gates sit beyond their sources, so this
-    is a bound, not an estimate."""
+    """Leakage on CH with the offset across every device on it: the held off
+    current of a 1/1 device scaled by squares and by 1 - exp(-offset / kT/q).
+    It leaves out the gate and junction currents."""
     fraction = 1 - math.exp(-offset / thermal_voltage(celsius))
-    return sum(facts.off_current[kind] * unit.squares * fraction for kind, unit in devices)
+    return sum(facts.off_current_held[kind] * unit.squares * fraction for kind, unit in devices)
 
 
 def droop(leakage, ch, time=HOLD_TIME):
@@ -317,17 +357,30 @@ def even_units(current, unit):
     return 2 * math.ceil(current / unit / 2 - 1e-9)
 
 
-def size(kit_name, ch=1e-12, k=1, load=1e-12):
+def m1_squares(sizes):
+    return sizes.units["write_p"].squares * sizes.counts["md"] * sizes.k
+
+
+def armed_creep(facts, sizes):
+    """Rise of CH over the armed wait when M1 is off with its gate at VDD and
+    its off current goes into CH, the range across it."""
+    return facts.off_current["pmos"] * m1_squares(sizes) * ARMED_WAIT / sizes.ch
+
+
+def size(kit_name, ch=None, k=None, load=1e-12):
     facts = facts_of(kit_name)
+    choice = CHOICES[kit_name]
+    needed = hold_capacitance(facts)
+    ch = math.ceil(needed / 1e-14 - 1e-6) * 1e-14 if ch is None else ch
+    k = choice.k if k is None else k
     for value, what in ((ch, "CH"), (k, "the mirror ratio K"), (load, "the load")):
         positive(value, what)
-    needed = hold_capacitance(facts)
     if ch < needed:
         raise SizingError(f"CH of {ch * 1e12:.3g} pF is under the {needed * 1e12:.3g} pF that the hold needs")
     m1_peak = write_peak_current(ch, facts)
 
     # each input pair alone meets the crossover at 85 C with CH at its high corner
-    bias = 0.5e-6
+    bias = facts.bias_unit
     ch_high = ch * facts.mim_density / facts.mim_density_low
     gm1_needed = 2 * math.pi * WRITE_CROSSOVER * ch_high / k
     tails = {kind: even_units(2 * gm1_needed / facts.pair_mirror[kind] * slope * thermal_voltage(HOT), bias)
@@ -337,30 +390,20 @@ def size(kit_name, ch=1e-12, k=1, load=1e-12):
     # folding sources carry half the nmos tail and the branch, the sinks add half the pmos tail
     top_units = even_units(1.5 * tail_units * bias, bias)
     fold_units = even_units((top_units - tail_units / 2 + tail_p_units / 2) * bias, bias)
-    output_units = 24
+    output_units = even_units(OUTPUT_CURRENT, bias)
 
     sizes = Sizes(
         kit=kit_name, ch=ch, ch_side=mim_side(ch, facts.mim_density), m1_peak=m1_peak, k=k,
         bias_unit_current=bias, tail_units=tail_units, tail_p_units=tail_p_units, top_units=top_units,
         fold_units=fold_units, output_units=output_units, gm1_min=0.0, crossover={}, miller=0.0, miller_side=0.0,
         reset_resistance_max=reset_resistance_max(ch),
-        units={
-            "bias_n": Unit(1.0, 2.0), "bias_p": Unit(1.0, 2.0),
-            "cascode_bias": Unit(0.42, 4.0, 1),
-            "input_n": Unit(1.0, 0.5), "input_p": Unit(2.0, 0.25),
-            "cascode_p": Unit(2.0, 0.5), "cascode_n": Unit(2.0, 0.5),
-            "output": Unit(2.0, 0.5, 4), "nulling": Unit(0.42, 0.7, 1),
-            "lift_ref": Unit(0.42, 4.0, 1), "follower": Unit(2.0, 0.5), "shunt": Unit(2.0, 0.15),
-            "write_n": Unit(1.0, 0.8), "write_p": Unit(1.0, 0.25),
-            "switch_n": Unit(0.42, 0.15, 1), "switch_p": Unit(0.84, 0.15, 1), "x_floor": Unit(2.0, 0.15),
-            "s1_outer": Unit(0.42, 0.15, 1), "s1_inner": Unit(0.42, 0.15), "s1_dummy": Unit(0.42, 0.15, 1),
-            "tie_n": Unit(0.42, 1.0, 1), "tie_p": Unit(0.42, 1.0, 1),
-            "reset": Unit(0.42, 0.15, 1),
-            "logic_n": Unit(0.42, 0.15, 1), "logic_p": Unit(0.84, 0.15, 1),
-        },
-        counts={"input": 2, "write_n": 2, "md": 2, "bleed_stack": 2},
+        units={**UNITS, **choice.units},
+        counts={"input": 2, "write_n": 2, "md": 2, "bleed_stack": 2, "detector": 0},
         plates={"follower": 2.0, "lift": 10.0, "release": 6.0},
     )
+    # the x detector opens S1 and takes M1's drain to the lifted node where M1's
+    # off current would lift CH past the creep budget over the armed wait
+    sizes.counts["detector"] = int(armed_creep(facts, sizes) > choice.creep)
     sizes.crossover = {celsius: min(crossovers(sizes, facts, ch_high)[celsius, kind] for kind in ("nmos", "pmos"))
                        for celsius in TEMPERATURES}
     sizes.gm1_min = min(pair_gms(sizes, facts, HOT).values())
@@ -376,3 +419,6 @@ def devices_on_ch(sizes):
     units = sizes.units
     return [("pmos", units["s1_inner"]), ("nmos", units["s1_inner"]), ("pmos", units["s1_dummy"]),
             ("nmos", units["s1_dummy"]), ("nmos", units["reset"])]
+
+
+FACTS = {name: facts_of(name) for name in KNOWN}

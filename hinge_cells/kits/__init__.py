@@ -42,6 +42,7 @@ class Kit:
     mim: dict
     poly_marker: str = ""
     routing: tuple = ("met2", "met3")
+    sizing: dict = None
 
     def rule(self, role):
         """Rule value in nm for a drawer role, through the rule named in the kit's manual."""

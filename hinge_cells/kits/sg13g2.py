@@ -202,6 +202,23 @@ CUTS = {
 # a square of side MIM.a falls short of the MIM.f area, so the least side comes from the area
 MIM_SIDE = max(RULES["MIM.a"], round(math.ceil(math.sqrt(RULES["MIM.f"]) / 0.005) * 0.005, 3))
 
+# device figures the peak detector's sizing reads (ngspice, gmin 1e-15); the keys are those of
+# hinge_cells.design.peakdet.Facts
+SIZING = {
+    "vdd": 1.2, "vin_lo": 0.2, "vin_hi": 1.0,
+    "mim_density": 1.5e-15, "mim_density_low": 1.5e-15 / 1.1,
+    "slope_factor": 1.24, "pair_slope": {"nmos": 1.36, "pmos": 1.59}, "pair_mirror": {"nmos": 0.93, "pmos": 1.05},
+    "leak_on_ch": 100e-12, "entry_coupling": 2.0e-15,
+    "off_current": {"nmos": 10.6e-9, "pmos": 184e-12},
+    "switch_conductance": {"nmos": 138e-6, "pmos": 52.2e-6},
+    "vsg_cold": 0.473,
+    "specific_current": {("ss", -40.0): 0.681e-6, ("tt", 27.0): 0.804e-6, ("ff", 85.0): 0.894e-6},
+    # a pmos unit on vbp, and an nmos unit with 0.8 V on its drain: the nmos mirrors pass
+    # 1.3 times their reference there, and about 1.0 times with the drain at the diode's voltage
+    "bias_unit": 0.667e-6,
+    "off_current_held": {"nmos": 30.7e-12, "pmos": 12.5e-12},
+}
+
 KIT = Kit(
     name="sg13g2",
     signoff_kit="ihp-sg13g2",
@@ -231,4 +248,5 @@ KIT = Kit(
     well="nwell",
     mim={"bottom": "met5", "dielectric": "mim", "via": "vmim", "top": "topmetal1"},
     poly_marker="",
+    sizing=SIZING,
 )

@@ -171,6 +171,22 @@ CUTS = {
                 ("m4.3", "m4.3")),
 }
 
+# device figures the peak detector's sizing reads (ngspice, gmin 1e-15); the keys are those of
+# hinge_cells.design.peakdet.Facts
+SIZING = {
+    "vdd": 1.8, "vin_lo": 0.3, "vin_hi": 1.5,
+    "mim_density": 2.0e-15, "mim_density_low": 1.78e-15,
+    "slope_factor": 1.4, "pair_slope": {"nmos": 1.7, "pmos": 2.2}, "pair_mirror": {"nmos": 0.78, "pmos": 1.0},
+    "leak_on_ch": 50e-12, "entry_coupling": 0.3e-15,
+    "off_current": {"nmos": 2.3e-12, "pmos": 0.44e-12},
+    "switch_conductance": {"nmos": 129e-6, "pmos": 23.3e-6},
+    "vsg_cold": 1.17,
+    "specific_current": {("ss", -40.0): 0.75e-6, ("tt", 27.0): 0.98e-6, ("ff", 85.0): 1.2e-6},
+    "bias_unit": 0.5e-6,
+    # the gate-at-source figures, which bound the held case
+    "off_current_held": {"nmos": 2.3e-12, "pmos": 0.44e-12},
+}
+
 KIT = Kit(
     name="sky130",
     signoff_kit="sky130",
@@ -200,4 +216,5 @@ KIT = Kit(
     well="nwell",
     mim={"bottom": "met3", "dielectric": "capm", "via": "via3", "top": "met4"},
     poly_marker="npc",
+    sizing=SIZING,
 )
