@@ -154,7 +154,8 @@ def test_chosen_sizes_meet_their_hand_bounds(kit):
         design.check("crossover", design.crossovers(sizes, facts, CH_HIGH[kit])[design.HOT, kind])
     assert sizes.miller == pytest.approx(design.miller_capacitance(
         sum(design.pair_gms(sizes, facts, design.ROOM).values()),
-        design.weak_gm(sizes.output_units * sizes.bias_unit_current, design.ROOM, facts.slope_factor), 1e-12))
+        design.weak_gm(sizes.output_units * sizes.bias_unit_current, design.ROOM, facts.slope_factor), 1e-12,
+        design.CHOICES[kit].miller_margin))
     stack = design.switch_resistance(facts, "nmos", sizes.units["reset"], stacked=2)
     design.check("reset_resistance", stack, sizes.ch)
     design.check("md_gate", design.md_gate_headroom(facts, design.LIFT_FLOOR))
@@ -302,7 +303,7 @@ def miller_plate_against_the_simulated_gms(kit, folder):
     gm2 = values[device(kit, "ano", "nmos", "gm")]
     gm1 = sum(values[device(kit, name, kind, "gm")] for name, kind in names[1:])
     drawn = SIZES[kit].miller_side ** 2 * FACTS[kit].mim_density
-    needed = design.miller_capacitance(gm1, gm2, 1e-12)
+    needed = design.miller_capacitance(gm1, gm2, 1e-12, design.CHOICES[kit].miller_margin)
     assert drawn >= needed, f"Miller plate {drawn * 1e15:.0f} fF under the {needed * 1e15:.0f} fF needed"
 
 

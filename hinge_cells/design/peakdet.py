@@ -80,10 +80,12 @@ class Facts:
 @dataclass(frozen=True)
 class Choice:
     """What the sizing leaves to the designer on each kit: the mirror ratio K,
-    the creep budget of the armed wait and the units that differ from UNITS."""
+    the creep budget of the armed wait, the units that differ from UNITS and
+    the Miller rule's margin."""
     k: int
     creep: float
     units: dict = field(default_factory=dict)
+    miller_margin: float = MILLER_MARGIN
 
 
 UNITS = {
@@ -106,10 +108,12 @@ CHOICES = {
     # K = 2 keeps the tails within the supply row at 1.2 V; wider input units with
     # 2 um2 of gate a side for their gm / Id; M1 at L = 0.5 for its output conductance;
     # a smaller output device, whose gate then sits where the folded cascode keeps its gain
-    # at ff 85 C; a long nmos half in S1's outer switch, which leaks from CH once S1 opens
+    # at ff 85 C; a long nmos half in S1's outer switch, which leaks from CH once S1 opens.
+    # That output device runs in moderate inversion, well under the weak-inversion gm2 of the
+    # Miller rule, and the read loop needs a margin of 4.5 for 60 degrees at ff -40 C
     "sg13g2": Choice(k=2, creep=0.6e-3, units={
         "input_n": Unit(2.0, 0.25), "input_p": Unit(2.0, 0.25), "write_p": Unit(1.0, 0.5),
-        "output": Unit(1.0, 0.5, 2), "s1_outer_n": Unit(0.42, 0.5, 1)}),
+        "output": Unit(1.0, 0.5, 2), "s1_outer_n": Unit(0.42, 0.5, 1)}, miller_margin=4.5),
 }
 KNOWN = tuple(CHOICES)
 
@@ -222,9 +226,10 @@ def stage_currents(sizes):
             "sink": REFERENCE / REFERENCE_UNITS / sizes.counts["bleed_stack"]}
 
 
-def miller_capacitance(gm1, gm2, load):
-    """Second pole gm2 / CL at 2.2 times the unity-gain frequency gm1 / Cc."""
-    return MILLER_MARGIN * gm1 * load / gm2
+def miller_capacitance(gm1, gm2, load, margin=MILLER_MARGIN):
+    """Second pole gm2 / CL at margin times the unity-gain frequency gm1 / Cc,
+    2.2 unless the kit's choice says otherwise."""
+    return margin * gm1 * load / gm2
 
 
 def switch_resistance(facts, kind, unit, stacked=1):
@@ -409,7 +414,7 @@ def size(kit_name, ch=None, k=None, load=1e-12):
     sizes.gm1_min = min(pair_gms(sizes, facts, HOT).values())
     gm2 = weak_gm(output_units * bias, ROOM, facts.slope_factor)
     gms = pair_gms(sizes, facts, ROOM)
-    sizes.miller = miller_capacitance(gms["nmos"] + gms["pmos"], gm2, load)
+    sizes.miller = miller_capacitance(gms["nmos"] + gms["pmos"], gm2, load, choice.miller_margin)
     sizes.miller_side = mim_side(sizes.miller, facts.mim_density)
     return sizes
 
