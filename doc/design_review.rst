@@ -256,11 +256,17 @@ run. Case 2 rests on arithmetic alone.
        less, and the remaining 0.6 mV over a 10 us wait gets a write-phase
        leakage line in the error budget. The description states the longest
        wait before the peak and the longest after it, and the ``peak`` bench
-       uses both.
-     - Not built yet.
+       uses both. On SG13G2 M1's own off current with its gate at vdd then
+       lifts CH by 10 mV to 15 mV over the wait, and the X detector of row 54
+       takes it off CH.
+     - Built.
      - ``peak`` bench at ff 85 C with the longest stated waits before and
-       after the peak. Not run yet. The premise is measured in
-       runs/2026-12-20-review-cases.
+       after the peak (runs/2026-12-21-peakdet-sg13g2-schematic),
+       ``test_write_path_off_over_the_armed_wait`` and
+       runs/2026-12-21-sg13g2-case1-armed-wait: CH moves +0.25 mV,
+       -0.01 mV and -0.19 mV over the wait at 0.25 V, 0.6 V and 0.95 V at
+       ff 85 C, and +10.1 mV to +11.8 mV without the detector. The premise
+       is measured in runs/2026-12-20-review-cases.
    * - 2
      - The droop figure lets the read-entry step cancel the leakage. On
        SG13G2 at ff 85 C with a full-scale value held, M1's gate rises to
@@ -378,8 +384,9 @@ shown are below, numbered on from the second review's cases.
      - Degrades margin.
      - The input pairs on CH use two units a side, or units of at most
        0.25 um2 with fingers of at least 0.30 um.
-     - Sizing test of the gate area on CH and the ``hold`` bench at
-       ff 85 C. Not built yet.
+     - ``test_gate_area_on_the_hold_node`` (2 um2 a side on SG13G2) and
+       runs/2026-12-21-sg13g2-case2-hold-windows: the input pairs' gates
+       take about 13 pA of the 29.5 pA on CH at full scale, ff 85 C.
 
 The review found no fault in the gradient cancellation of ABBABAAB (equal
 first and second moments), in the dummies staying off with the body on vss
@@ -643,7 +650,10 @@ mended.
      - Risk to the SG13G2 droop, not simulated.
      - Longer S1 and reset devices on SG13G2, or middle nodes tied to a node
        that follows CH more closely.
-     - The SG13G2 ``hold`` bench, when that netlist is built.
+     - runs/2026-12-21-sg13g2-case2-hold-windows: not borne out. The inner
+       devices of the stacks pass 1.7 pA (full scale) and -7.7 pA (0.2 V) at
+       ff 85 C; the 29.5 pA and -55.6 pA on CH are mostly gate current of
+       S1's dummies and the input pairs.
 
 Review of the layout
 --------------------
@@ -842,7 +852,8 @@ change, with nothing simulated. Its cases follow; none is mended.
        63 uA in all against 60 uA.
      - Risk to the SG13G2 port.
      - Size the SG13G2 write loop on its own.
-     - The SG13G2 schematic, not built.
+     - Row 53: K = 2 on SG13G2; 31.9 uA to 37.3 uA
+       (runs/2026-12-21-peakdet-sg13g2-schematic).
    * - 51
      - Once the droop is mended, CH at a tenth raises the read-entry step to
        about 10 mV only, and ch_tenth_error rests on ringing that K = 1 has
@@ -855,3 +866,161 @@ change, with nothing simulated. Its cases follow; none is mended.
      - Minor (stretch).
      - None; the row gates nothing.
      - ``fast``: 39 % to 55 % after extraction.
+
+SG13G2 port of the peak detector
+--------------------------------
+
+The SG13G2 schematic was built from the same description and sizing code,
+and the design steps below were forced by what it measured on SG13G2
+(runs/2026-12-21-peakdet-sg13g2-schematic, section Steps of the design,
+whose figures are from ``signoff sim`` at five corners).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 32 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 53
+     - SKY130's choices carried to SG13G2 (K = 1, CH 2 pF) drew 56.4 uA to
+       67.0 uA, because an NMOS mirror at L = 2 um passes 1.29 to 1.37 times
+       its reference with 0.8 V on its drain, so every stage ran 30 % over
+       its units.
+     - Misses supply current.
+     - K = 2 on SG13G2 (the sizing code's choice for each kit), and the
+       kit's bias unit taken at 0.667 uA, so the unit counts give the
+       currents they name.
+     - ``hold`` at five corners: 31.9 uA to 37.3 uA;
+       ``test_stage_currents_from_the_mirror_units``,
+       ``test_mirror_currents_and_output_stage``.
+   * - 54
+     - With Mn's source lifted (second review, case 1) M1 itself still passes
+       184 pA a square at ff 85 C with its gate at vdd: 16 squares lifted CH
+       by 12.3 mV to 14.8 mV over a 10 us write with ``in`` 50 mV below it,
+       and every small pulse read high.
+     - Misses peak error at ff 85 C.
+     - The X detector: DX, a copy of Mdn on the lifted node, against DL, a
+       copy of the bleed, opens S1A and ties M1's drain to the lifted node
+       through DM while Mdn carries less than the bleed. The sizing code adds
+       it where M1's off current over the armed wait passes the creep budget
+       (12.3 mV by hand on SG13G2, 0.07 mV on SKY130, which keeps its design).
+     - ``test_armed_creep_decides_the_detector``,
+       ``test_m1_off_current_by_hand_at_ff_85c``,
+       ``test_write_path_off_over_the_armed_wait`` and
+       runs/2026-12-21-sg13g2-case1-armed-wait.
+   * - 55
+     - The first detector, a copy of Md against a 12 nA sink, let its node
+       fall for hundreds of ns after each peak, while S1A and the dump
+       conducted together: CH lost up to 5 mV after a large peak, and the
+       baseline stood 4.6 mV above ``in`` at ff 85 C.
+     - Misses INL.
+     - The detector of row 54, whose node moves with the bleed's current,
+       with S1A's gates restored by inverters and the dump's inverter at a
+       low threshold, so that the dump closes only after S1A opens.
+     - ``peak`` at five corners: INL 0.04 % to 0.16 %.
+   * - 56
+     - SKY130's 16-square output device wanted 0.21 V on its gate at
+       ff 85 C, where the folded cascode's output cascode is in triode: the
+       read buffer's offset at full scale was -18.6 mV and the peak error
+       2.8 %.
+     - Misses peak error.
+     - A 4-square output device on SG13G2, whose gate sits at 0.32 V there.
+     - ``peak`` at ff 85 C: 0.39 %.
+   * - 57
+     - The read-entry step measured 1.2 mV at tt on 2 pF, over its 1 mV
+       share of the droop.
+     - Degrades margin.
+     - The step's coupling (2.0 fF a volt) is a kit figure of the sizing, so
+       CH is 2.4 pF by the plan's rule.
+     - ``test_hold_bounds``; ``hold`` at five corners: 0.75 mV to 1.04 mV.
+   * - 58
+     - The Miller rule with its margin of 2.2 gave a 0.83 pF plate, and the
+       read buffer kept only 41.9 degrees at ff -40 C (12 % to 32 % of
+       overshoot wherever under 60 degrees), because the output device runs
+       in moderate inversion, far under the weak-inversion gm2 of the rule.
+     - Breaks the plan's 60 degrees.
+     - The SG13G2 choice takes a margin of 4.5: 1.69 pF (33.585 um square).
+       The rule with the simulated gms still asks more, a listed miss
+       (``misses:design_peakdet_miller_sg13g2``).
+     - runs/2026-12-21-sg13g2-finding10-supply-margin: at least 62.7 degrees
+       at every corner.
+   * - 59
+     - The read sink, an NMOS stack on the reference's gate, passes 250 nA
+       where the bleed is 333 nA, since the NMOS mirrors gain with drain
+       voltage on SG13G2. A sink fed from a copy of the bleed made it worse
+       (peak error 0.60 %): in write Mn passes more than Mdn, so M1 starts
+       while Mdn carries less than the bleed.
+     - Degrades margin.
+     - The sink stays on the reference's gate. Against the current in Mdn at
+       M1's turn-on it is 18 % high at tt, a listed miss
+       (``misses:design_peakdet_read_sink_sg13g2``).
+     - ``test_bleed_against_its_read_sink`` and
+       ``test_bleed_shortfall_and_its_read_twin``.
+
+The design-review runs were repeated on the SG13G2 schematic. The runs
+marked with the Miller change ran on the netlist after row 58; the others
+ran on d474aeb's, which differs only in the Miller plate, and their figures
+are of the write phase, of operating points or of settled read values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 40 50
+
+   * - Finding
+     - SG13G2 run
+     - Result
+   * - 1
+     - runs/2026-12-21-sg13g2-finding01-sign
+     - A 10 mV step on ``in`` raises CH by 10.3 mV to 14.1 mV in write, and
+       a 10 mV step on CH raises ``out`` by 9.89 mV to 10.13 mV in read, at
+       every corner.
+   * - 2, 15
+     - runs/2026-12-21-sg13g2-finding02-write-path
+     - At ss -40 C M1 reaches 8.22 uA on a full-scale pulse against 7.82 uA
+       needed with that corner's CH; at 7.09 uA S1 drops 74.4 mV (72.8 mV by
+       hand) and Md's gate stands at least 0.518 V above the lifted node.
+   * - 3
+     - runs/2026-12-21-sg13g2-finding03-inl
+     - INL 0.042 % to 0.164 %; at ff 85 C the amplitude-dependent part is
+       1.31 mV, over the plan's 1 mV line and under the 2 mV limit.
+   * - 4
+     - runs/2026-12-21-peakdet-sg13g2-schematic
+     - ``ch_tenth_error`` and ``ch_tenth_droop`` caught on the schematic.
+   * - 5
+     - runs/2026-12-21-sg13g2-finding05-gmin
+     - gmin moves the leakage by at most 0.007 pA. The leakage on CH is
+       mostly gate current, up to 55.6 pA at 0.2 V and ff 85 C, and the
+       operating point agrees with the hold transient's slope within 2.1 %;
+       the droop-rate stretch row misses on the leakage itself (2.8 V/s).
+   * - 6
+     - runs/2026-12-21-sg13g2-finding06-reset
+     - CH falls from 1.0 V to within 0.1 mV of ``vrst`` in 169 ns at
+       ss -40 C; the stack is 5.09 kOhm (5.18 kOhm by hand) against 39.8 kOhm.
+   * - 10
+     - runs/2026-12-21-sg13g2-finding10-supply-margin (after row 58)
+     - 31.9 uA to 37.3 uA at full scale and 37.2 uA to 42.7 uA at 2 %; phase
+       margin at least 62.7 degrees. The loop gain at 10 Hz is 47.3 dB at
+       ff 85 C with CH at 1.0 V, under the plan's 60 dB of the first stage.
+   * - 11
+     - runs/2026-12-21-sg13g2-finding11-crossover
+     - Each pair alone crosses over at 6.25 MHz or more, least for the NMOS
+       pair at 1.0 V at ss 85 C, 4 % over the 6 MHz rule.
+   * - 12
+     - runs/2026-12-21-sg13g2-finding12-wr-edge,
+       runs/2026-12-21-sg13g2-finding12-small-pulses
+     - wr falling 0.2 us and 2 us after the peak agree within 0.057 mV on
+       the nine pulses and 0.030 mV on 2 %, 5 % and 10 % pulses.
+   * - 13
+     - runs/2026-12-21-sg13g2-finding13-lift,
+       runs/2026-12-21-sg13g2-lift-entry
+     - The lifted node is 0.218 V at ff 85 C with X at vss, rises 4.1 mV to
+       24.4 mV at the largest write current, and never falls under 0.216 V in
+       a write at ff 85 C; it kicks by 25 mV to 33 mV for a few ns when DM
+       closes at a peak.
+   * - case 2
+     - runs/2026-12-21-sg13g2-case2-hold-windows
+     - At ff 85 C the step is +1.30 mV and the leak -0.27 mV over 20 us; the
+       printed 1.04 mV is the first window, in which the two still net.

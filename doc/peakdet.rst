@@ -10,8 +10,9 @@ so its offset and common-mode error cancel. The circuit is described once in
 ``hinge_cells.blocks.peakdet`` and ``hinge_cells.blocks.opamp`` with the sizes
 of ``hinge_cells.design.peakdet``, and ``netlist.write`` gives
 ``build/sky130/spice/peakdet.spice``, and ``layout.build`` draws
-``build/sky130/gds/peakdet.gds`` from the same description. The SG13G2 port is
-not built yet.
+``build/sky130/gds/peakdet.gds`` from the same description. The same
+description with the SG13G2 sizes gives ``build/sg13g2/spice/peakdet.spice``;
+its layout is not drawn yet.
 
 Ports
 -----
@@ -25,11 +26,11 @@ Ports
      - Description
    * - vdd, vss
      - supply
-     - 1.8 V on SKY130
+     - 1.8 V on SKY130, 1.2 V on SG13G2
    * - in
      - analog input
      - shaped pulse with its baseline at the bottom of the range (0.3 V to
-       1.5 V on SKY130)
+       1.5 V on SKY130, 0.2 V to 1.0 V on SG13G2)
    * - out
      - analog output
      - the held peak, valid in the read phase
@@ -159,6 +160,27 @@ An NMOS from vdd with its gate on ``lh`` holds X above about 0.3 V while the
 first stage sinks its full current after the peak, so X reaches its read
 level soon after ``rd`` rises.
 
+With its gate at vdd M1 still passes its off current. On SKY130 that is
+0.44 pA a square at ff 85 C, 0.07 mV over the 10 us armed wait on 1 pF. On
+SG13G2 it is 184 pA a square, and M1's 16 squares would lift 2.4 pF by
+12.3 mV over the wait; the transient measured 12 mV to 15 mV at ff 85 C on a
+first SG13G2 design without a detector. The sizing code therefore adds an X
+detector wherever M1's off current over the armed wait passes the creep
+budget (0.5 mV on SKY130, 0.6 mV on SG13G2), which is on SG13G2 alone. DX, a
+copy of Mdn with its gate on dn and its source on ``lift``, works against DL,
+a copy of the bleed's stack, on the node ``wy``, which rises as soon as Mdn
+carries less than the bleed, that is as soon as M1 stops. ``wy`` opens S1A
+(its NMOS gate through the inverter IX, its PMOS gate through IX and IY, since
+``wy`` falls only to the lifted node) and, through the inverter ID with a low
+threshold, closes DM, which ties M1's drain to ``lift``. M1's off current then
+flows into the lifted node, and S1A stands between ``lift`` and ``mid`` with
+both of its gates 0.2 V beyond their sources. ID switches after IX, because
+``wy`` ramps and ID's threshold is lower, so the dump never meets a closed S1A.
+S1A's NMOS half is 0.5 um long on SG13G2, because it leaks from CH once S1
+opens. Like the bleed, the detector does not latch; in the armed wait it
+holds CH within a fraction of a mV of the baseline. In read and reset it is
+off, so S1A is open in read on both kits.
+
 Hold and reset
 --------------
 
@@ -181,43 +203,65 @@ Sizing
 
 .. list-table:: Hand sizing (``hinge_cells.design.peakdet``)
    :header-rows: 1
-   :widths: 22 48 30
+   :widths: 18 42 20 20
 
    * - Quantity
      - Equation
-     - Value
+     - SKY130
+     - SG13G2
    * - CH
-     - largest of kT/C at 85 C for 0.1 mV rms, leakage of 50 pA over 20 us
-       within 1 mV, and the read-entry step
+     - largest of kT/C at 85 C for 0.1 mV rms, leakage (50 pA on SKY130,
+       100 pA on SG13G2) over 20 us within 1 mV, and the read-entry step's
+       charge within 1 mV
      - 1 pF (bounds 0.49, 1.0 and 0.54 pF)
+     - 2.4 pF, 40 um square (bounds 0.49, 2.0 and 2.4 pF)
    * - largest M1 current
      - CH times the largest slope of a CR-RC^4 pulse of 500 ns (3.69 V/us a
        volt) times the range
      - 4.43 uA
+     - 7.09 uA
+   * - K
+     - a choice of each kit
+     - 1
+     - 2
    * - input-pair tails
      - each pair alone meets K gm1 / (2 pi CH) of 6 MHz at 85 C with CH at
        its high corner, gm from the slope factor measured at the pair's bias,
-       and K reduced to 0.78 K for the NMOS pair, because M1 has little
-       voltage across it at the top of the range
+       and K reduced by M1's share where each pair conducts alone (0.78 for
+       the NMOS pair on SKY130, 0.93 on SG13G2)
      - 6 uA (NMOS), 6 uA (PMOS)
+     - 5.3 uA (NMOS), 5.3 uA (PMOS)
    * - write-loop crossover
      - the weaker pair alone, CH at its high corner
      - 6.3 MHz at 85 C, 7.5 MHz at 27 C, 9.6 MHz at -40 C
+     - 6.9 MHz at 85 C, 8.2 MHz at 27 C, 10.6 MHz at -40 C
    * - folding sources and sinks
      - the branch current plus half of each tail
      - 9 uA and 9 uA
+     - 8 uA and 8 uA
    * - output stage
-     - gm2 well above 3 gm1
-     - 12 uA
+     - 12 uA from the PMOS mirror
+     - NMOS 8 um x 0.5 um
+     - NMOS 2 um x 0.5 um
    * - Miller capacitor
-     - gm2 / CL at 2.2 times gm1 / Cc, both pairs conducting
+     - gm2 / CL at a margin (2.2 unless the kit's choice says otherwise)
+       times gm1 / Cc, both pairs conducting, gm2 of weak inversion
      - 0.80 pF (20.04 um square)
+     - 1.69 pF (33.585 um square), with the margin at 4.5 for 60 degrees
    * - bleed and read sink
-     - one bias unit's current over two units in series
-     - 250 nA
+     - one PMOS bias unit's current, and the reference's share, over two
+       units in series
+     - 250 nA and 250 nA
+     - 333 nA and 250 nA
    * - reset on-resistance
      - at most t_rst / (9.5 CH) at ss -40 C
      - at most 105 kOhm
+     - at most 43.9 kOhm
+   * - X detector
+     - M1's off current at ff 85 C over the 10 us armed wait past the creep
+       budget
+     - 0.07 mV: none
+     - 12.3 mV: DX, DL, DM
 
 The currents come to 36 uA in the read phase at full scale, and 41 uA to 43 uA
 with the held value at the bottom of the range, against the plan's budget of
@@ -473,6 +517,131 @@ turn-off marginal (peak error up to 2.8 %, sigma 10.4 mV), and K = 1 halves
 the crossover so that it settles (design review, rows 42 to 44). ``out``
 carries 97 fF beside the bench's 1 pF load. The supply current does not move.
 
+SG13G2
+------
+
+The SG13G2 netlist comes from the same description and sizing code. The
+sizing reads the kit's figures from ``hinge_cells/kits/sg13g2.py``, measured
+in runs/2026-12-21-sg13g2-facts, and the choices that the code leaves to each
+kit from ``CHOICES``: K = 2, input units 2 um x 0.25 um (two 1 um fingers, so
+2 um2 of gate a side on CH), M1 and Md 0.5 um long, a 2 um x 0.5 um output
+device, S1A's NMOS half 0.5 um long, and a Miller margin of 4.5, which keeps
+the read buffer's phase margin at 62.7 degrees or more where 2.2 left 41.9
+degrees at ff -40 C (runs/2026-12-21-sg13g2-finding10-supply-margin). With
+K = 1, as on SKY130, the tails
+that meet 6 MHz would have drawn 56 uA to 67 uA; the 16-square output device
+of SKY130 wanted 0.21 V on its gate at ff 85 C, where the folded cascode's
+output cascode is in triode, and the read buffer's offset reached -18.6 mV.
+On SG13G2 an NMOS mirror with L = 2 um passes 1.29 to 1.37 times its
+reference with 0.8 V on its drain, so a bias unit is taken at 0.667 uA.
+
+.. list-table:: Kit figures of the sizing
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - SKY130
+     - SG13G2
+     - SG13G2 source
+   * - supply, range
+     - 1.8 V, 0.3 V to 1.5 V
+     - 1.2 V, 0.2 V to 1.0 V
+     - the specification
+   * - off current of a 1/1 device at ff 85 C, NMOS / PMOS
+     - 2.3 pA / 0.44 pA
+     - 10.6 nA / 184 pA
+     - runs/2026-12-21-sg13g2-facts
+   * - the same with the gate 0.2 V beyond the source
+     -
+     - 30.7 pA / 12.5 pA
+     - runs/2026-12-21-sg13g2-facts, the plan
+   * - input pairs' slope factor at 85 C, NMOS / PMOS
+     - 1.7 / 2.2
+     - 1.36 / 1.59
+     - runs/2026-12-21-sg13g2-facts
+   * - M1's share of K, NMOS pair alone / PMOS pair alone
+     - 0.78 / 1.0
+     - 0.93 / 1.05
+     - runs/2026-12-21-sg13g2-facts
+   * - switch conductance per square at ss -40 C, NMOS / PMOS
+     - 129 uS / 23.3 uS
+     - 138 uS / 52.2 uS
+     - runs/2026-12-21-sg13g2-facts
+   * - read-entry coupling into CH per volt
+     - 0.3 fF
+     - 2.0 fF
+     - runs/2026-12-21-peakdet-sg13g2-schematic
+   * - leakage on CH allowed for
+     - 50 pA
+     - 100 pA
+     - the plan
+
+The X detector, the dump and the longer S1A half are drawn on SG13G2 alone,
+because only there does M1's off current matter (Write path). A 10 us write
+with ``in`` 50 mV below CH at ff 85 C moves CH by +0.25 mV, -0.01 mV and
+-0.19 mV from 1 us after wr rises, with CH at 0.25 V, 0.6 V and 0.95 V, against
+the creep budget of 0.6 mV, and by +10.1 mV to +11.8 mV without the detector
+(``test_write_path_off_over_the_armed_wait``,
+runs/2026-12-21-sg13g2-case1-armed-wait).
+Every device on CH in read is the inner device of a stack whose middle node
+is tied to ``out``, as on SKY130. The leakage on CH in read is at most
+55.6 pA (0.2 V held, ff 85 C), 75 % to 97 % of it gate current of the input
+units and of S1's dummies (runs/2026-12-21-sg13g2-finding05-gmin).
+
+Measured on the SG13G2 schematic
+--------------------------------
+
+The figures below are signoff's, on the schematic netlist at 4a9fa70
+(runs/2026-12-21-peakdet-sg13g2-schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Peak error (%)
+     - INL (%)
+     - Droop (mV)
+     - Supply (uA)
+   * - tt 27 C
+     - 0.356
+     - 0.097
+     - 0.94
+     - 34.32
+   * - ss -40 C
+     - 0.200
+     - 0.042
+     - 0.74
+     - 31.89
+   * - ss 85 C
+     - 0.387
+     - 0.094
+     - 0.96
+     - 33.47
+   * - ff -40 C
+     - 0.302
+     - 0.100
+     - 0.91
+     - 35.29
+   * - ff 85 C
+     - 0.387
+     - 0.164
+     - 1.04
+     - 37.34
+   * - limit
+     - 1
+     - 0.25
+     - 2
+     - 60
+
+At tt over 40 fixed-seed samples the peak error of a half-scale pulse has a
+sigma of 0.25 mV against 1.5 mV, and the op-amp's own offset a sigma of
+2.73 mV, a ratio of 0.092 against 0.25. The pulses read from 0.3 mV low to
+3.1 mV high. The stretch rows are missed: 32 % to 52 % at 50 ns peaking, and
+3343 mV/s of droop rate at 27 C, of which the leakage itself on SG13G2 gives
+2.8 V/s at full scale (runs/2026-12-21-sg13g2-finding05-gmin). The layout is
+not drawn, so the rows stand in ``signoff/pending`` with these figures, and
+the area row has no figure.
+
 Testbenches
 -----------
 
@@ -548,4 +717,7 @@ Faults
 After extraction six are caught (runs/2026-12-21-peakdet-sky130-layout).
 ``ch_tenth_droop`` can't be, because the droop misses without it, and it
 stands in ``signoff/pending``; on the schematic it was caught
-(runs/2026-12-20-peakdet-sky130-schematic).
+(runs/2026-12-20-peakdet-sky130-schematic). ``peakdet_sg13g2`` carries the
+first three with the same patches and catches each on the schematic
+(runs/2026-12-21-peakdet-sg13g2-schematic); the layout faults wait for its
+layout.
