@@ -78,12 +78,16 @@ def test_write_path_sources_sit_on_the_lifted_node(kit):
 def test_x_detector_opens_s1_and_dumps_m1s_drain(kit, detector):
     circuit = CIRCUITS[kit]
     names = {device.name for device in circuit.devices}
-    assert ({"DX", "DM"} <= names) == detector
+    assert ({"DP", "DN", "DM"} <= names) == detector
     outer = circuit.device("S1AP").nets["g"], circuit.device("S1AN").nets["g"]
     if detector:
-        assert circuit.device("DX").nets["g"] == "dn" and circuit.device("DX").nets["s"] == "lift"
+        # a copy of Md, as wide as Md
+        md = circuit.group("K").members["md"]
+        assert circuit.device("DP").nets["g"] == "md"
+        assert circuit.device("DP").multiplier == len(md)
         assert circuit.device("DM").nets["d"] == "m1d" and circuit.device("DM").nets["s"] == "lift"
-        assert outer == ("wyc", "wyb")
+        assert outer == ("wxb", "wxc")
+        assert circuit.device("DM").nets["g"] == "wxd" and circuit.device("IDN").nets["g"] == "wx"
     else:
         assert outer == ("rd", "rdb")
 

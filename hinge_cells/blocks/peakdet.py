@@ -71,17 +71,16 @@ def describe(kit_name="sky130", sizes=None):
         {"d0": "md", "d1": "m1d", "g": "md", "s": "vdd", "b": "vdd"})
     bleeds = sizes.counts["bleed_stack"]
 
-    # x detector, a copy of Mdn against a copy of the bleed: while Mdn carries less
-    # than the bleed, S1's outer half opens and M1's drain goes to the lifted node;
-    # the dump's inverter has a low threshold, so it closes after S1 opens.
-    # wy falls only to the lifted node, so S1's pmos gate takes wy restored
+    # x detector, a copy of Md against a small sink: S1's outer half closes and the dump on
+    # M1's drain opens as soon as M1 conducts. The dump's inverter has a low threshold, so the
+    # dump opens before S1 closes and closes after S1 opens, and both are open in between
     if sizes.counts["detector"]:
-        detector = (stack("DL", "pmos", "wy", "vbp", "vdd", bias_p, bleeds)
-                    + [mos("DX", "nmos", "wy", "dn", "lift", write_n, sizes.counts["write_n"])]
-                    + inverter("IX", "wy", "wyb", units) + inverter("IY", "wyb", "wyc", units)
-                    + inverter("ID", "wyb", "wyd", units, ("logic_n", "tie_p"))
-                    + [switch("DM", "nmos", "m1d", "wyd", "lift", units)])
-        outer_on, outer_off = "wyb", "wyc"
+        detector = ([mos("DP", "pmos", "wx", "md", "vdd", write_p, sizes.counts["md"]),
+                     mos("DN", "nmos", "wx", "ibias", "vss", units["detect_n"])]
+                    + inverter("IX", "wx", "wxb", units) + inverter("IY", "wxb", "wxc", units)
+                    + inverter("ID", "wx", "wxd", units, ("logic_n", "tie_p"))
+                    + [switch("DM", "nmos", "m1d", "wxd", "lift", units)])
+        outer_on, outer_off = "wxc", "wxb"
     else:
         detector, (outer_on, outer_off) = [], ("rdb", "rd")
     write = (transmission("XS", "x", "dn", "wr", "wrb", units)

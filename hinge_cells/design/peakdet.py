@@ -101,6 +101,7 @@ UNITS = {
     "tie_n": Unit(0.42, 1.0, 1), "tie_p": Unit(0.42, 1.0, 1),
     "reset": Unit(0.42, 0.15, 1),
     "logic_n": Unit(0.42, 0.15, 1), "logic_p": Unit(0.84, 0.15, 1),
+    "detect_n": Unit(0.15, 8.0, 1),
 }
 
 CHOICES = {
