@@ -902,24 +902,24 @@ whose figures are from ``signoff sim`` at five corners).
        by 12.3 mV to 14.8 mV over a 10 us write with ``in`` 50 mV below it,
        and every small pulse read high.
      - Misses peak error at ff 85 C.
-     - The X detector: DX, a copy of Mdn on the lifted node, against DL, a
-       copy of the bleed, opens S1A and ties M1's drain to the lifted node
-       through DM while Mdn carries less than the bleed. The sizing code adds
-       it where M1's off current over the armed wait passes the creep budget
+     - An X detector (in its form after row 60: DP, a copy of Md, against a
+       small sink) closes S1A while M1 conducts, and otherwise opens it and
+       ties M1's drain to the lifted node through DM. The sizing code adds it
+       where M1's off current over the armed wait passes the creep budget
        (12.3 mV by hand on SG13G2, 0.07 mV on SKY130, which keeps its design).
      - ``test_armed_creep_decides_the_detector``,
        ``test_m1_off_current_by_hand_at_ff_85c``,
        ``test_write_path_off_over_the_armed_wait`` and
        runs/2026-12-21-sg13g2-case1-armed-wait.
    * - 55
-     - The first detector, a copy of Md against a 12 nA sink, let its node
-       fall for hundreds of ns after each peak, while S1A and the dump
-       conducted together: CH lost up to 5 mV after a large peak, and the
-       baseline stood 4.6 mV above ``in`` at ff 85 C.
+     - The first detector, a copy of Md against a 12 nA sink, had S1A's NMOS
+       gate on its node, which fell for hundreds of ns after each peak while
+       the dump already conducted: CH lost up to 5 mV after a large peak, and
+       the baseline stood 4.6 mV above ``in`` at ff 85 C.
      - Misses INL.
-     - The detector of row 54, whose node moves with the bleed's current,
-       with S1A's gates restored by inverters and the dump's inverter at a
-       low threshold, so that the dump closes only after S1A opens.
+     - A detector whose node moves with the bleed's current (a copy of Mdn
+       against a copy of the bleed), S1A's gates driven through inverters and
+       the dump's inverter at a low threshold. Row 60 replaced it.
      - ``peak`` at five corners: INL 0.04 % to 0.16 %.
    * - 56
      - SKY130's 16-square output device wanted 0.21 V on its gate at
@@ -960,10 +960,8 @@ whose figures are from ``signoff sim`` at five corners).
      - ``test_bleed_against_its_read_sink`` and
        ``test_bleed_shortfall_and_its_read_twin``.
 
-The design-review runs were repeated on the SG13G2 schematic. The runs
-marked with the Miller change ran on the netlist after row 58; the others
-ran on d474aeb's, which differs only in the Miller plate, and their figures
-are of the write phase, of operating points or of settled read values.
+The design-review runs were repeated on the SG13G2 schematic, at 7c4bdaa
+(each run's record also gives its figures on d474aeb's netlist).
 
 .. list-table::
    :header-rows: 1
@@ -974,7 +972,7 @@ are of the write phase, of operating points or of settled read values.
      - Result
    * - 1
      - runs/2026-12-21-sg13g2-finding01-sign
-     - A 10 mV step on ``in`` raises CH by 10.3 mV to 14.1 mV in write, and
+     - A 10 mV step on ``in`` raises CH by 8.8 mV to 15.7 mV in write, and
        a 10 mV step on CH raises ``out`` by 9.89 mV to 10.13 mV in read, at
        every corner.
    * - 2, 15
@@ -984,8 +982,8 @@ are of the write phase, of operating points or of settled read values.
        hand) and Md's gate stands at least 0.518 V above the lifted node.
    * - 3
      - runs/2026-12-21-sg13g2-finding03-inl
-     - INL 0.042 % to 0.164 %; at ff 85 C the amplitude-dependent part is
-       1.31 mV, over the plan's 1 mV line and under the 2 mV limit.
+     - INL 0.023 % to 0.094 %, the amplitude-dependent part at most
+       0.75 mV; every pulse reads 0.59 mV to 3.88 mV high.
    * - 4
      - runs/2026-12-21-peakdet-sg13g2-schematic
      - ``ch_tenth_error`` and ``ch_tenth_droop`` caught on the schematic.
@@ -993,16 +991,16 @@ are of the write phase, of operating points or of settled read values.
      - runs/2026-12-21-sg13g2-finding05-gmin
      - gmin moves the leakage by at most 0.007 pA. The leakage on CH is
        mostly gate current, up to 55.6 pA at 0.2 V and ff 85 C, and the
-       operating point agrees with the hold transient's slope within 2.1 %;
+       operating point agrees with the hold transient's slope within 1.8 %;
        the droop-rate stretch row misses on the leakage itself (2.8 V/s).
    * - 6
      - runs/2026-12-21-sg13g2-finding06-reset
-     - CH falls from 1.0 V to within 0.1 mV of ``vrst`` in 169 ns at
+     - CH falls from 1.0 V to within 0.1 mV of ``vrst`` in 167 ns at
        ss -40 C; the stack is 5.09 kOhm (5.18 kOhm by hand) against 39.8 kOhm.
    * - 10
-     - runs/2026-12-21-sg13g2-finding10-supply-margin (after row 58)
+     - runs/2026-12-21-sg13g2-finding10-supply-margin
      - 31.9 uA to 37.3 uA at full scale and 37.2 uA to 42.7 uA at 2 %; phase
-       margin at least 62.7 degrees. The loop gain at 10 Hz is 47.3 dB at
+       margin at least 62.8 degrees. The loop gain at 10 Hz is 47.3 dB at
        ff 85 C with CH at 1.0 V, under the plan's 60 dB of the first stage.
    * - 11
      - runs/2026-12-21-sg13g2-finding11-crossover
@@ -1011,16 +1009,131 @@ are of the write phase, of operating points or of settled read values.
    * - 12
      - runs/2026-12-21-sg13g2-finding12-wr-edge,
        runs/2026-12-21-sg13g2-finding12-small-pulses
-     - wr falling 0.2 us and 2 us after the peak agree within 0.057 mV on
-       the nine pulses and 0.030 mV on 2 %, 5 % and 10 % pulses.
+     - wr falling 0.2 us and 2 us after the peak agree within 0.041 mV at tt
+       and the ff corners, and differ by up to 0.44 mV at ss -40 C and
+       0.51 mV at ss 85 C on every pulse of 50 % and under (row 66).
    * - 13
      - runs/2026-12-21-sg13g2-finding13-lift,
        runs/2026-12-21-sg13g2-lift-entry
-     - The lifted node is 0.218 V at ff 85 C with X at vss, rises 4.1 mV to
-       24.4 mV at the largest write current, and never falls under 0.216 V in
-       a write at ff 85 C; it kicks by 25 mV to 33 mV for a few ns when DM
-       closes at a peak.
+     - The lifted node is 0.218 V at ff 85 C with X at vss, rises 4.0 mV to
+       23.8 mV at the largest write current, and never falls under 0.217 V in
+       a write at ff 85 C; it kicks by 8 mV to 16 mV for a few ns when DM
+       closes after a peak.
    * - case 2
      - runs/2026-12-21-sg13g2-case2-hold-windows
-     - At ff 85 C the step is +1.30 mV and the leak -0.27 mV over 20 us; the
+     - At ff 85 C the step is +1.31 mV and the leak -0.28 mV over 20 us; the
        printed 1.04 mV is the first window, in which the two still net.
+
+The SG13G2 port was reviewed by a reviewer with only the requirements, the
+plan and a description of the change, on the netlist of d474aeb's work tree
+before row 58 and before S1A's PMOS gate was restored (its Miller plate was
+22.125 um square and S1A's PMOS gate sat on the detector's node), with its
+own single-pulse benches, DC sweeps, loop-gain runs and 40-sample Monte Carlo
+at ff 85 C and tt (decks not kept). Its cases follow, with what the later
+netlists showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 32 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 60
+     - The detector of row 55 made the write loop a relay. At ff 85 C with CH
+       held at 1.0 V and ``in`` stepped by 0.2 mV, S1A's PMOS half conducted
+       while DM still tied M1's drain to the lifted node, and CH was drained
+       at up to 750 nA; CH charged in bursts of 4 mV to 6.5 mV. A 24 % pulse
+       at ff 85 C gave a peak-error sigma of 0.98 mV over 40 samples, a ratio
+       of 0.39 against the 0.25 limit, and INL over dense amplitudes reached
+       0.238 % to 0.251 %. The specification's ``mc`` bench (half scale, tt)
+       cannot see it. With S1A's PMOS gate restored, as at d474aeb and
+       4a9fa70, the drain was still 180 nA and the sigma 0.92 mV (ratio 0.34).
+     - Misses mismatch at ff 85 C outside the specification's bench.
+     - DP, a copy of Md as wide as Md, against DN, a small sink, so that the
+       detector turns on when M1 conducts at all; S1A through IX and IY from
+       ``wx``, and DM through ID from ``wx`` with a low threshold, so that S1A
+       and the dump are both open between the two thresholds (7c4bdaa).
+     - The DC sweep of ``in`` in 0.1 mV steps at ff 85 C (0.2 V, 0.6 V,
+       1.0 V), tt and ss 85 C (1.0 V): the charging current never falls as
+       ``in`` rises, and CH is never drained by more than 1 nA; 40 samples at
+       ff 85 C: sigma 0.19 mV for 24 % and 10 % pulses (ratio 0.07); INL over
+       36 amplitudes 0.115 % at ff 85 C and 0.028 % at ff -40 C
+       (runs/2026-12-21-peakdet-sg13g2-schematic).
+   * - 61
+     - The first stage's gain is 24.5 dB to 50 dB against the plan's 60 dB:
+       at ff 85 C the X floor XF carries 84 nA and loads X with 2.1 uS, and
+       the NMOS output cascode has 0.135 V across it. X differs by 40 mV
+       between write and read, about 1.8 mV over the gain against the
+       0.2 mV line, and the read offset rises from 4.2 mV to 6.4 mV between
+       0.76 V and 1.0 V.
+     - Degrades margin (no row missed).
+     - Not mended. Weaken or gate off XF in read, raise X's read level, and
+       lengthen the cascodes.
+     - runs/2026-12-21-sg13g2-finding10-supply-margin (loop gain of both
+       stages 47.3 dB at ff 85 C, 1.0 V).
+   * - 62
+     - The read buffer's phase margin was 32.7 degrees at ff -40 C, 0.6 V.
+     - Breaks the plan's 60 degrees.
+     - Row 58.
+     - runs/2026-12-21-sg13g2-finding10-supply-margin: at least 62.7 degrees.
+   * - 63
+     - The write-loop crossover at ss 85 C is 8.2 MHz from the simulated
+       K gm1 with CH high, against the plan's 12 MHz; by the plan's lag
+       formula that is 2.4 mV at full scale against the 1.1 mV line.
+     - Degrades margin (the peak error passes).
+     - Not mended; the project's rule is 6 MHz since row 44.
+     - runs/2026-12-21-sg13g2-finding11-crossover.
+   * - 64
+     - The read-entry step is +1.23 mV to +1.55 mV against the 1.0 mV line,
+       most of it the sag of CH while ``in`` returns to the baseline in write
+       (the PMOS tail swings 0.51 V), which comes back when read starts.
+     - Minor.
+     - Row 57 (CH 2.4 pF): +0.9 mV to +1.3 mV. Restating the line as a sag
+       and a net step is left to the plan.
+     - runs/2026-12-21-sg13g2-case2-hold-windows.
+   * - 65
+     - The description of the change sent to the reviewer was wrong in four
+       places: the lifted node is 0.154 V at -40 C and 0.241 V at ss 85 C
+       (the 0.2 V floor holds at ff 85 C, where it is set), the read sink
+       carries 236 nA to 262 nA against the bleed's 318 nA to 345 nA, the
+       input units are 4 um wide in two 2 um fingers, and CH ends the armed
+       wait 1.1 mV above the baseline at ff 85 C.
+     - None (no row missed).
+     - Row 59 for the sink; runs/2026-12-21-sg13g2-lift-entry for the
+       baseline.
+     - This table and Peak detector, section SG13G2.
+   * - 66
+     - (Found in the design-review runs at 7c4bdaa.) At ss -40 C and ss 85 C
+       the detector's node falls slowly through its small sink, and S1A opens
+       0.25 us to 0.45 us after the peak; while S1B is still closed its
+       switching lowers CH by 0.4 mV to 0.6 mV. With wr falling 0.2 us after
+       the peak S1B is open by then, so the two wr edges differ by up to
+       0.51 mV on every pulse of 50 % and under.
+     - Breaks the plan's 0.1 mV rule (no row missed).
+     - Not mended. A sink four times larger (0.15 um x 2 um) brought the two
+       edges within 0.014 mV at ss, but the 5 % pulse then read 5.3 mV and
+       6.8 mV high at ff -40 C and ff 85 C and the INL rose to 0.52 %, so it
+       was taken out. S1A's charge has to be balanced, or the detector made
+       fast at ss alone.
+     - runs/2026-12-21-sg13g2-finding12-wr-edge,
+       runs/2026-12-21-sg13g2-finding12-small-pulses.
+   * - 67
+     - At ff 85 C CH climbs to 1.8 mV above the baseline at write entry
+       before the detector opens S1A, and stands 1.37 mV above it before
+       each pulse; at the start of each pulse CH jumps 3.7 mV in 5 ns, the
+       charge that M1 put on its own drain while S1A and the dump were both
+       open.
+     - Degrades margin (the 2 % pulse reads +0.9 mV at ff 85 C).
+     - Not mended.
+     - runs/2026-12-21-sg13g2-lift-entry.
+   * - 68
+     - With the Miller plate of row 58 ``out`` is still 21 mV from its
+       settled value when the ``hold`` bench's second window opens, so the
+       droop-rate stretch row reads the read loop's settling as well as the
+       leakage.
+     - Minor (stretch row).
+     - None.
+     - runs/2026-12-21-sg13g2-finding05-gmin.

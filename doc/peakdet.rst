@@ -166,16 +166,26 @@ SG13G2 it is 184 pA a square, and M1's 16 squares would lift 2.4 pF by
 12.3 mV over the wait; the transient measured 12 mV to 15 mV at ff 85 C on a
 first SG13G2 design without a detector. The sizing code therefore adds an X
 detector wherever M1's off current over the armed wait passes the creep
-budget (0.5 mV on SKY130, 0.6 mV on SG13G2), which is on SG13G2 alone. DX, a
-copy of Mdn with its gate on dn and its source on ``lift``, works against DL,
-a copy of the bleed's stack, on the node ``wy``, which rises as soon as Mdn
-carries less than the bleed, that is as soon as M1 stops. ``wy`` opens S1A
-(its NMOS gate through the inverter IX, its PMOS gate through IX and IY, since
-``wy`` falls only to the lifted node) and, through the inverter ID with a low
-threshold, closes DM, which ties M1's drain to ``lift``. M1's off current then
-flows into the lifted node, and S1A stands between ``lift`` and ``mid`` with
-both of its gates 0.2 V beyond their sources. ID switches after IX, because
-``wy`` ramps and ID's threshold is lower, so the dump never meets a closed S1A.
+budget (0.5 mV on SKY130, 0.6 mV on SG13G2), which is on SG13G2 alone. DP, a
+copy of Md as wide as Md, works against DN, a 0.15 um x 8 um NMOS on the
+reference's gate (tens of nA), on the node ``wx``, which is high while Md and
+so M1 conduct and falls once the bleed has stopped them. Through the
+inverters IX and IY ``wx`` closes S1A, and through ID, an inverter with a low
+threshold, it opens DM, which otherwise ties M1's drain to ``lift``. M1's off
+current then flows into the lifted node, and the open S1A stands between
+``lift`` and ``mid`` with both of its gates at least 0.2 V beyond their
+sources. As ``wx`` rises, ID switches before IX, so the dump opens before S1A
+closes; as it falls, IX switches first; between the two thresholds both are
+open, so S1A and the dump never conduct together. A first detector, a copy of
+Mdn against a copy of the bleed, let both conduct while its node hovered: CH
+was drained through them at up to 180 nA (750 nA with its S1A gate on the
+unrestored node), the write loop charged CH in bursts of a few mV, and at
+ff 85 C the peak error's sigma over 40 samples reached 0.92 mV for a 24 %
+pulse, against 0.19 mV with this detector
+(runs/2026-12-21-peakdet-sg13g2-schematic, design review rows 55 and 60).
+The small sink makes the detector slow at the ss corners, where S1A opens
+0.25 us to 0.45 us after the peak, and wr falling 0.2 us and 2 us after the
+peak then differ by up to 0.51 mV (design review row 66).
 S1A's NMOS half is 0.5 um long on SG13G2, because it leaks from CH once S1
 opens. Like the bleed, the detector does not latch; in the armed wait it
 holds CH within a fraction of a mV of the baseline. In read and reset it is
@@ -261,7 +271,7 @@ Sizing
      - M1's off current at ff 85 C over the 10 us armed wait past the creep
        budget
      - 0.07 mV: none
-     - 12.3 mV: DX, DL, DM
+     - 12.3 mV: DP, DN, DM
 
 The currents come to 36 uA in the read phase at full scale, and 41 uA to 43 uA
 with the held value at the bottom of the range, against the plan's budget of
@@ -523,7 +533,7 @@ SG13G2
 The SG13G2 netlist comes from the same description and sizing code. The
 sizing reads the kit's figures from ``hinge_cells/kits/sg13g2.py``, measured
 in runs/2026-12-21-sg13g2-facts, and the choices that the code leaves to each
-kit from ``CHOICES``: K = 2, input units 2 um x 0.25 um (two 1 um fingers, so
+kit from ``CHOICES``: K = 2, input units 4 um x 0.25 um (two 2 um fingers, so
 2 um2 of gate a side on CH), M1 and Md 0.5 um long, a 2 um x 0.5 um output
 device, S1A's NMOS half 0.5 um long, and a Miller margin of 4.5, which keeps
 the read buffer's phase margin at 62.7 degrees or more where 2.2 left 41.9
@@ -591,7 +601,7 @@ units and of S1's dummies (runs/2026-12-21-sg13g2-finding05-gmin).
 Measured on the SG13G2 schematic
 --------------------------------
 
-The figures below are signoff's, on the schematic netlist at 4a9fa70
+The figures below are signoff's, on the schematic netlist at 7c4bdaa
 (runs/2026-12-21-peakdet-sg13g2-schematic).
 
 .. list-table::
@@ -603,30 +613,30 @@ The figures below are signoff's, on the schematic netlist at 4a9fa70
      - Droop (mV)
      - Supply (uA)
    * - tt 27 C
-     - 0.356
-     - 0.097
+     - 0.405
+     - 0.024
      - 0.94
      - 34.32
    * - ss -40 C
-     - 0.200
-     - 0.042
-     - 0.74
+     - 0.251
+     - 0.023
+     - 0.75
      - 31.89
    * - ss 85 C
-     - 0.387
-     - 0.094
-     - 0.96
+     - 0.450
+     - 0.026
+     - 0.97
      - 33.47
    * - ff -40 C
-     - 0.302
-     - 0.100
+     - 0.339
+     - 0.024
      - 0.91
      - 35.29
    * - ff 85 C
-     - 0.387
-     - 0.164
+     - 0.485
+     - 0.094
      - 1.04
-     - 37.34
+     - 37.30
    * - limit
      - 1
      - 0.25
@@ -634,13 +644,19 @@ The figures below are signoff's, on the schematic netlist at 4a9fa70
      - 60
 
 At tt over 40 fixed-seed samples the peak error of a half-scale pulse has a
-sigma of 0.25 mV against 1.5 mV, and the op-amp's own offset a sigma of
-2.73 mV, a ratio of 0.092 against 0.25. The pulses read from 0.3 mV low to
-3.1 mV high. The stretch rows are missed: 32 % to 52 % at 50 ns peaking, and
-3343 mV/s of droop rate at 27 C, of which the leakage itself on SG13G2 gives
+sigma of 0.16 mV against 1.5 mV, and the op-amp's own offset a sigma of
+2.73 mV, a ratio of 0.060 against 0.25; at ff 85 C the sigma is 0.19 mV for
+24 % and 10 % pulses. Every pulse reads 0.6 mV to 3.9 mV high, rising
+smoothly with the amplitude, and the INL over 36 amplitudes is 0.115 % at
+ff 85 C. The stretch rows are missed: 33 % to 52 % at 50 ns peaking, and
+3350 mV/s of droop rate at 27 C, of which the leakage itself on SG13G2 gives
 2.8 V/s at full scale (runs/2026-12-21-sg13g2-finding05-gmin). The layout is
 not drawn, so the rows stand in ``signoff/pending`` with these figures, and
-the area row has no figure.
+the area row has no figure. By hand the MIM devices take about 2900 um2 (CH
+1600 um2, the Miller plate 1128 um2, the lift, follower and release plates
+140 um2), twice SKY130's, and the SKY130 floorplan, whose 335 um mirror row
+already sets its width, would pass 20000 um2 with them (design review,
+row 39).
 
 Testbenches
 -----------

@@ -78,8 +78,10 @@ meas tran md_v_3 find v(x3.md) at=11.06u
 meas tran md_v_6 find v(x6.md) at=11.06u
 meas tran x_v_3 find v(x3.x) at=11.06u
 meas tran x_v_6 find v(x6.x) at=11.06u
-meas tran wyc_v_3 find v(x3.wyc) at=11.06u
-meas tran wyd_v_3 find v(x3.wyd) at=11.06u
+meas tran wx_v_3 find v(x3.wx) at=11.06u
+meas tran wxb_v_3 find v(x3.wxb) at=11.06u
+meas tran wxc_v_3 find v(x3.wxc) at=11.06u
+meas tran wxd_v_3 find v(x3.wxd) at=11.06u
 .endc
 
 .end

@@ -118,7 +118,7 @@ XANC2 x vcn afbr vss sg13_lv_nmos w=4u l=0.5u ng=2
 XANO out xo vss vss sg13_lv_nmos w=2u l=0.5u ng=2
 XAPO out rdb aos vdd sg13_lv_pmos w=0.84u l=0.15u ng=1
 XANZ xo rd anz vss sg13_lv_nmos w=0.42u l=0.7u ng=1
-XACC anz out cap_cmim w=23.485u l=23.485u
+XACC anz out cap_cmim w=33.585u l=33.585u
 XXON x rd xo vss sg13_lv_nmos w=0.42u l=0.15u ng=1
 XXOP x rdb xo vdd sg13_lv_pmos w=0.84u l=0.15u ng=1
 XXOK xo rdb vss vss sg13_lv_nmos w=0.42u l=0.15u ng=1

@@ -40,7 +40,7 @@ print(f"t_md_minus_lift_min_us = {1e6 * time[lowest]:.4f}")
 print(f"held_ch_v = {at(wave, 'v(xdut.ch)', 13.5e-6):.5f}")
 
 # the x detector opens S1A once the write loop stops
-opened = (time > 11.3e-6) & (wave["v(xdut.wyb)"] < vdd / 2)
+opened = (time > 11.3e-6) & (wave["v(xdut.wxc)"] < vdd / 2)
 if opened.any():
     print(f"t_s1a_open_us = {1e6 * time[np.argmax(opened)]:.4f}")
 else:

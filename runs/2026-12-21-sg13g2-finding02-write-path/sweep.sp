@@ -41,11 +41,11 @@ meas dc md_gate_peak find headroom when into_ch=peak > /dev/null
 meas dc s1_peak find s1 when into_ch=peak > /dev/null
 meas dc m1_vsd_peak find m1_vsd when into_ch=peak > /dev/null
 meas dc m1_over_md_peak find ratio when into_ch=peak > /dev/null
-meas dc wyb_peak find v(xdut.wyb) when into_ch=peak > /dev/null
+meas dc wxc_peak find v(xdut.wxc) when into_ch=peak > /dev/null
 let largest_ua = 1e6 * into_ch_max
 let ix_peak_ua = 1e6 * ix_peak
 let lift_rise_mv = 1e3 * (lift_peak - lift_zero)
-print largest_ua lift_zero x_zero ix_peak_ua lift_peak lift_rise_mv md_gate_peak s1_peak m1_vsd_peak m1_over_md_peak wyb_peak
+print largest_ua lift_zero x_zero ix_peak_ua lift_peak lift_rise_mv md_gate_peak s1_peak m1_vsd_peak m1_over_md_peak wxc_peak
 .endc
 
 .end

@@ -150,8 +150,8 @@ XXSP x wrb dn vdd sg13_lv_pmos w=0.84u l=0.15u ng=1
 XXP dn wrb lift vss sg13_lv_nmos w=0.42u l=0.15u ng=1
 XXF vdd lh x vss sg13_lv_nmos w=4u l=0.15u ng=2
 XCLP md release vdd vdd sg13_lv_pmos w=0.84u l=0.15u ng=1
-XS1AP m1d wyc mid vdd sg13_lv_pmos w=0.42u l=0.15u ng=1
-XS1AN m1d wyb mid vss sg13_lv_nmos w=0.42u l=0.5u ng=1
+XS1AP m1d wxb mid vdd sg13_lv_pmos w=0.42u l=0.15u ng=1
+XS1AN m1d wxc mid vss sg13_lv_nmos w=0.42u l=0.5u ng=1
 XS1BP mid wrb ch vdd sg13_lv_pmos w=0.84u l=0.15u ng=2
 XS1BN mid wr ch vss sg13_lv_nmos w=0.84u l=0.15u ng=2
 XS1DP ch wr ch vdd sg13_lv_pmos w=0.42u l=0.15u ng=1
@@ -163,16 +163,15 @@ XPU2 pu1 vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=2
 XRSW x rd xs vss sg13_lv_nmos w=0.42u l=0.15u ng=1
 XRS1 xs ibias rs1 vss sg13_lv_nmos w=2u l=2u ng=2
 XRS2 rs1 ibias vss vss sg13_lv_nmos w=2u l=2u ng=2
-XDL1 wy vbp dl1 vdd sg13_lv_pmos w=2u l=2u ng=2
-XDL2 dl1 vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=2
-XDX wy dn lift vss sg13_lv_nmos w=2u l=0.8u ng=2 m=2
-XIXN wyb wy vss vss sg13_lv_nmos w=0.42u l=0.15u ng=1
-XIXP wyb wy vdd vdd sg13_lv_pmos w=0.84u l=0.15u ng=1
-XIYN wyc wyb vss vss sg13_lv_nmos w=0.42u l=0.15u ng=1
-XIYP wyc wyb vdd vdd sg13_lv_pmos w=0.84u l=0.15u ng=1
-XIDN wyd wyb vss vss sg13_lv_nmos w=0.42u l=0.15u ng=1
-XIDP wyd wyb vdd vdd sg13_lv_pmos w=0.42u l=1u ng=1
-XDM m1d wyd lift vss sg13_lv_nmos w=0.42u l=0.15u ng=1
+XDP wx md vdd vdd sg13_lv_pmos w=2u l=0.5u ng=2 m=2
+XDN wx ibias vss vss sg13_lv_nmos w=0.15u l=8u ng=1
+XIXN wxb wx vss vss sg13_lv_nmos w=0.42u l=0.15u ng=1
+XIXP wxb wx vdd vdd sg13_lv_pmos w=0.84u l=0.15u ng=1
+XIYN wxc wxb vss vss sg13_lv_nmos w=0.42u l=0.15u ng=1
+XIYP wxc wxb vdd vdd sg13_lv_pmos w=0.84u l=0.15u ng=1
+XIDN wxd wx vss vss sg13_lv_nmos w=0.42u l=0.15u ng=1
+XIDP wxd wx vdd vdd sg13_lv_pmos w=0.42u l=1u ng=1
+XDM m1d wxd lift vss sg13_lv_nmos w=0.42u l=0.15u ng=1
 XR1 ch rst midr vss sg13_lv_nmos w=0.42u l=0.15u ng=1
 XR2 midr rst vrst vss sg13_lv_nmos w=0.42u l=0.15u ng=1
 XRM mid rst midr vss sg13_lv_nmos w=0.42u l=1u ng=1

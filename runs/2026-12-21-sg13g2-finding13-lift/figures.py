@@ -19,7 +19,7 @@ print(f"low_x_ch_v = {at(wave, 'v(xdut.ch)', low_x):.5f}")
 print(f"low_x_x_v = {at(wave, 'v(xdut.x)', low_x):.4f}")
 print(f"low_x_lift_v = {at(wave, 'v(xdut.lift)', low_x):.5f}")
 print(f"low_x_i_m1_pa = {1e12 * at(wave, 'im1', low_x):.3f}")
-print(f"low_x_wyb_v = {at(wave, 'v(xdut.wyb)', low_x):.4f}")
+print(f"low_x_wxc_v = {at(wave, 'v(xdut.wxc)', low_x):.4f}")
 print(f"low_x_m1d_v = {at(wave, 'v(xdut.m1d)', low_x):.4f}")
 
 wait = 10.0e-6

@@ -22,7 +22,7 @@ bin in 0 v = vin_lo + (vin_hi - vin_lo) * v(p1)
 .control
 set num_threads=1
 set numdgt=10
-save v(in) v(xdut.ch) v(xdut.md) v(xdut.lift) v(xdut.m1d) v(xdut.mid) v(xdut.x) v(xdut.dn) v(xdut.wyb) v(xdut.wyd)
+save v(in) v(xdut.ch) v(xdut.md) v(xdut.lift) v(xdut.m1d) v(xdut.mid) v(xdut.x) v(xdut.dn) v(xdut.wx) v(xdut.wxb) v(xdut.wxc) v(xdut.wxd)
 save @n.xdut.xkb1.nsg13_lv_pmos[ids] @n.xdut.xkb2.nsg13_lv_pmos[ids] @n.xdut.xkb3.nsg13_lv_pmos[ids] @n.xdut.xkb4.nsg13_lv_pmos[ids]
 save @n.xdut.xka1.nsg13_lv_pmos[ids] @n.xdut.xka2.nsg13_lv_pmos[ids]
 tran 10n 15u 0 5n
@@ -33,7 +33,7 @@ let ch_f = @c.xdut.xch.c1[capacitance]
 print ch_f
 set wr_singlescale
 set wr_vecnames
-wrdata $WORK/wave.txt v(in) v(xdut.ch) v(xdut.md) v(xdut.lift) v(xdut.m1d) v(xdut.mid) v(xdut.x) v(xdut.wyb) v(xdut.wyd) im1 imd
+wrdata $WORK/wave.txt v(in) v(xdut.ch) v(xdut.md) v(xdut.lift) v(xdut.m1d) v(xdut.mid) v(xdut.x) v(xdut.wx) v(xdut.wxb) v(xdut.wxc) v(xdut.wxd) im1 imd
 .endc
 
 .end

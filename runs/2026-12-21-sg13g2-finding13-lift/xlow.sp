@@ -32,20 +32,20 @@ let lift_v_1 = v(x1.lift)
 let dn_v_1 = v(x1.dn)
 let mn_pa_1 = 1e12 * (@n.x1.xwb1.nsg13_lv_nmos[ids] + @n.x1.xwb2.nsg13_lv_nmos[ids])
 let m1_pa_1 = 1e12 * (@n.x1.xkb1.nsg13_lv_pmos[ids] + @n.x1.xkb2.nsg13_lv_pmos[ids] + @n.x1.xkb3.nsg13_lv_pmos[ids] + @n.x1.xkb4.nsg13_lv_pmos[ids])
-let wyb_v_1 = v(x1.wyb)
-print lift_v_1 dn_v_1 mn_pa_1 m1_pa_1 wyb_v_1
+let wxc_v_1 = v(x1.wxc)
+print lift_v_1 dn_v_1 mn_pa_1 m1_pa_1 wxc_v_1
 let lift_v_2 = v(x2.lift)
 let dn_v_2 = v(x2.dn)
 let mn_pa_2 = 1e12 * (@n.x2.xwb1.nsg13_lv_nmos[ids] + @n.x2.xwb2.nsg13_lv_nmos[ids])
 let m1_pa_2 = 1e12 * (@n.x2.xkb1.nsg13_lv_pmos[ids] + @n.x2.xkb2.nsg13_lv_pmos[ids] + @n.x2.xkb3.nsg13_lv_pmos[ids] + @n.x2.xkb4.nsg13_lv_pmos[ids])
-let wyb_v_2 = v(x2.wyb)
-print lift_v_2 dn_v_2 mn_pa_2 m1_pa_2 wyb_v_2
+let wxc_v_2 = v(x2.wxc)
+print lift_v_2 dn_v_2 mn_pa_2 m1_pa_2 wxc_v_2
 let lift_v_3 = v(x3.lift)
 let dn_v_3 = v(x3.dn)
 let mn_pa_3 = 1e12 * (@n.x3.xwb1.nsg13_lv_nmos[ids] + @n.x3.xwb2.nsg13_lv_nmos[ids])
 let m1_pa_3 = 1e12 * (@n.x3.xkb1.nsg13_lv_pmos[ids] + @n.x3.xkb2.nsg13_lv_pmos[ids] + @n.x3.xkb3.nsg13_lv_pmos[ids] + @n.x3.xkb4.nsg13_lv_pmos[ids])
-let wyb_v_3 = v(x3.wyb)
-print lift_v_3 dn_v_3 mn_pa_3 m1_pa_3 wyb_v_3
+let wxc_v_3 = v(x3.wxc)
+print lift_v_3 dn_v_3 mn_pa_3 m1_pa_3 wxc_v_3
 .endc
 
 .end

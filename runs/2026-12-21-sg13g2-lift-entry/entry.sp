@@ -109,7 +109,7 @@ while k <= 9
   meas tran under min entry from=$&rise to=$&before > /dev/null
   meas tran over max entry from=$&rise to=$&before > /dev/null
   meas tran last find entry at=$&before > /dev/null
-  meas tran gate find v(xdut.wyb) at=$&before > /dev/null
+  meas tran gate find v(xdut.wxc) at=$&before > /dev/null
   let lift_min_v_$&k = low
   let lift_max_v_$&k = high
   let entry_min_mv_$&k = 1e3 * under
@@ -117,9 +117,9 @@ while k <= 9
   let entry_mv_$&k = 1e3 * last
   let lift_late_min_v_$&k = low_late
   let lift_late_max_v_$&k = high_late
-  let wyb_v_$&k = gate
+  let wxc_v_$&k = gate
   print lift_min_v_$&k lift_max_v_$&k lift_late_min_v_$&k lift_late_max_v_$&k
-  print entry_min_mv_$&k entry_max_mv_$&k entry_mv_$&k wyb_v_$&k
+  print entry_min_mv_$&k entry_max_mv_$&k entry_mv_$&k wxc_v_$&k
   let k = k + 1
 end
 

@@ -4,13 +4,13 @@ Finding 3 of Design review of the plan: a bleed that exists in the write phase o
 
 | item | value |
 |---|---|
-| commit | work tree at 83f1ef6 with the SG13G2 port, netlist sha256 ded073021af6 |
-| netlist | `cells.spice`, a copy of `build/sg13g2/spice/peakdet.spice` of that work tree |
+| commit | 7c4bdaa, netlist sha256 10ac33e45137 |
+| netlist | `cells.spice`, a copy of `build/sg13g2/spice/peakdet.spice` of that commit |
 | deck | `peak_ch.sp`: `benches/peakdet/peak.sp` with `cells.spice` included, printing `ch` 10 ns before wr falls (`chw_k`) and at the read sample (`ch_k`) |
 | corners | `corners/*.sp`: the model lines of signoff's SG13G2 `hold` run decks of the same netlist (1.2 V, range 0.2 V to 1.0 V) |
 | simulator | ngspice-45, one thread, signoff's start-up settings with the kit's four OSDI models, gmin 1e-15, reltol 1e-4, step at most 5 ns |
 | figures | `errors.py` splits each pulse's error; `benches/peakdet/figures.py` gives error_pct and inl_pct |
-| wall time | 87 s at tt run alone, 143 s to 168 s a corner with three runs side by side on a loaded machine |
+| wall time | 128 s to 152 s a corner with three runs side by side on a loaded machine |
 
 ```
 runs/run-peakdet.sh runs/2026-12-21-sg13g2-finding03-inl peak_ch.sp CORNER
@@ -18,29 +18,29 @@ python3 runs/2026-12-21-sg13g2-finding03-inl/errors.py /tmp/hinge-runs/2026-12-2
 python3 benches/peakdet/figures.py /tmp/hinge-runs/2026-12-21-sg13g2-finding03-inl/peak_ch/CORNER/run.log --vin-lo 0.2 --vin-hi 1.0
 ```
 
-Each corner ran as its own call of the script. The copy gave the same `out_k`, error_pct and inl_pct as signoff's `peak` runs of the same netlist (/tmp/sg/r7/spec/peak) to all printed digits at all five corners.
+Each corner ran as its own call of the script. The copy gave the same `out_k`, error_pct and inl_pct as signoff's `peak` runs of the same netlist (/tmp/sg/r11/spec/peak) to all printed digits at all five corners.
 
 ## Figures
 
 | corner | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
-| error_pct | 0.3569 | 0.2004 | 0.3865 | 0.3019 | 0.3868 | 1.0 |
-| inl_pct | 0.0942 | 0.0418 | 0.0935 | 0.0995 | 0.1643 | 0.25 |
-| INL in mV | 0.75 | 0.33 | 0.75 | 0.80 | 1.31 | 2.0 |
+| error_pct | 0.4045 | 0.2509 | 0.4496 | 0.3391 | 0.4846 | 1.0 |
+| inl_pct | 0.0242 | 0.0233 | 0.0264 | 0.0245 | 0.0940 | 0.25 |
+| INL in mV | 0.19 | 0.19 | 0.21 | 0.20 | 0.75 | 2.0 |
 
 ## Error of each pulse, out - true peak (mV)
 
 | pulse | amplitude | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| 1 | 100 % | +2.855 | +1.560 | +3.092 | +2.415 | +3.094 |
-| 2 | 85 % | +2.586 | +1.603 | +2.900 | +2.153 | +2.474 |
-| 3 | 70 % | +1.875 | +1.540 | +2.225 | +1.448 | +1.908 |
-| 4 | 50 % | +1.275 | +1.051 | +1.532 | +0.931 | +1.306 |
-| 5 | 35 % | +0.792 | +0.748 | +0.976 | +0.510 | +0.653 |
-| 6 | 20 % | +0.143 | +0.501 | +0.219 | +0.023 | -0.252 |
-| 7 | 10 % | +0.145 | +0.177 | -0.249 | -0.314 | +2.054 |
-| 8 | 5 % | +0.897 | -0.285 | +0.851 | +0.880 | +1.632 |
-| 9 | 2 % | +1.109 | -0.270 | +0.085 | +0.312 | -0.041 |
+| 1 | 100 % | +3.236 | +1.993 | +3.597 | +2.713 | +3.877 |
+| 2 | 85 % | +3.014 | +2.007 | +3.466 | +2.490 | +3.390 |
+| 3 | 70 % | +2.347 | +1.953 | +2.835 | +1.839 | +2.958 |
+| 4 | 50 % | +1.843 | +1.501 | +2.261 | +1.416 | +2.630 |
+| 5 | 35 % | +1.550 | +1.259 | +1.949 | +1.169 | +2.393 |
+| 6 | 20 % | +1.236 | +1.119 | +1.601 | +0.893 | +2.173 |
+| 7 | 10 % | +1.100 | +1.103 | +1.464 | +0.796 | +2.065 |
+| 8 | 5 % | +1.106 | +0.985 | +1.447 | +0.844 | +2.214 |
+| 9 | 2 % | +1.082 | +0.883 | +1.339 | +0.589 | +0.898 |
 
 ## The error split by phase (mV)
 
@@ -50,50 +50,50 @@ The three parts add up to the error above. The first is `ch` 10 ns before wr fal
 
 | pulse | amplitude | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| 1 | 100 % | -2.646 | -2.677 | -3.599 | -2.083 | -4.619 |
-| 2 | 85 % | -2.290 | -2.731 | -2.960 | -1.894 | -3.550 |
-| 3 | 70 % | -1.807 | -2.086 | -2.245 | -1.571 | -3.400 |
-| 4 | 50 % | -2.037 | -1.663 | -2.437 | -1.806 | -3.847 |
-| 5 | 35 % | -2.447 | -1.944 | -2.937 | -2.134 | -4.469 |
-| 6 | 20 % | -3.058 | -2.925 | -3.721 | -2.547 | -5.394 |
-| 7 | 10 % | -3.396 | -4.228 | -4.673 | -3.190 | -3.139 |
-| 8 | 5 % | -3.163 | -4.716 | -4.131 | -2.579 | -3.668 |
-| 9 | 2 % | -3.333 | -4.664 | -5.311 | -3.545 | -5.475 |
+| 1 | 100 % | -2.266 | -2.240 | -3.091 | -1.785 | -3.845 |
+| 2 | 85 % | -1.869 | -2.324 | -2.403 | -1.566 | -2.645 |
+| 3 | 70 % | -1.338 | -1.675 | -1.637 | -1.179 | -2.352 |
+| 4 | 50 % | -1.470 | -1.213 | -1.708 | -1.321 | -2.524 |
+| 5 | 35 % | -1.689 | -1.431 | -1.968 | -1.472 | -2.730 |
+| 6 | 20 % | -1.966 | -2.296 | -2.335 | -1.678 | -2.968 |
+| 7 | 10 % | -2.431 | -3.299 | -2.940 | -2.068 | -3.127 |
+| 8 | 5 % | -2.951 | -3.447 | -3.526 | -2.616 | -3.084 |
+| 9 | 2 % | -3.360 | -3.514 | -4.036 | -3.264 | -4.529 |
 
 `ch` at the read sample, less `ch` before wr falls:
 
 | pulse | amplitude | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| 1 | 100 % | +0.995 | +0.754 | +0.973 | +1.021 | +1.285 |
-| 2 | 85 % | +0.962 | +0.733 | +0.938 | +0.989 | +1.222 |
-| 3 | 70 % | +0.894 | +0.706 | +0.875 | +0.919 | +1.073 |
-| 4 | 50 % | +0.677 | +0.586 | +0.681 | +0.675 | +0.798 |
-| 5 | 35 % | +0.512 | +0.481 | +0.530 | +0.498 | +0.590 |
-| 6 | 20 % | +0.322 | +0.247 | +0.337 | +0.308 | +0.388 |
-| 7 | 10 % | +0.127 | +0.101 | +0.136 | +0.116 | +0.238 |
-| 8 | 5 % | +0.013 | +0.013 | +0.023 | +0.006 | +0.137 |
-| 9 | 2 % | -0.059 | -0.052 | -0.055 | -0.063 | +0.046 |
+| 1 | 100 % | +0.996 | +0.750 | +0.970 | +1.021 | +1.285 |
+| 2 | 85 % | +0.964 | +0.731 | +0.940 | +0.994 | +1.222 |
+| 3 | 70 % | +0.894 | +0.704 | +0.873 | +0.918 | +1.074 |
+| 4 | 50 % | +0.678 | +0.585 | +0.682 | +0.676 | +0.800 |
+| 5 | 35 % | +0.513 | +0.479 | +0.534 | +0.496 | +0.593 |
+| 6 | 20 % | +0.326 | +0.248 | +0.339 | +0.310 | +0.393 |
+| 7 | 10 % | +0.130 | +0.103 | +0.140 | +0.119 | +0.238 |
+| 8 | 5 % | +0.014 | +0.016 | +0.025 | +0.006 | +0.138 |
+| 9 | 2 % | -0.059 | -0.048 | -0.051 | -0.062 | +0.050 |
 
 `out` less `ch` at the read sample:
 
 | pulse | amplitude | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| 1 | 100 % | +4.506 | +3.483 | +5.717 | +3.477 | +6.428 |
-| 2 | 85 % | +3.914 | +3.601 | +4.922 | +3.058 | +4.803 |
-| 3 | 70 % | +2.789 | +2.919 | +3.595 | +2.099 | +4.235 |
-| 4 | 50 % | +2.635 | +2.129 | +3.287 | +2.062 | +4.356 |
-| 5 | 35 % | +2.727 | +2.212 | +3.384 | +2.146 | +4.532 |
-| 6 | 20 % | +2.878 | +3.179 | +3.603 | +2.263 | +4.754 |
-| 7 | 10 % | +3.414 | +4.304 | +4.288 | +2.761 | +4.955 |
-| 8 | 5 % | +4.047 | +4.418 | +4.960 | +3.453 | +5.163 |
-| 9 | 2 % | +4.501 | +4.446 | +5.451 | +3.919 | +5.387 |
+| 1 | 100 % | +4.506 | +3.483 | +5.718 | +3.477 | +6.437 |
+| 2 | 85 % | +3.919 | +3.601 | +4.929 | +3.062 | +4.812 |
+| 3 | 70 % | +2.791 | +2.924 | +3.599 | +2.100 | +4.236 |
+| 4 | 50 % | +2.634 | +2.129 | +3.287 | +2.061 | +4.354 |
+| 5 | 35 % | +2.726 | +2.211 | +3.383 | +2.145 | +4.529 |
+| 6 | 20 % | +2.876 | +3.167 | +3.597 | +2.261 | +4.749 |
+| 7 | 10 % | +3.402 | +4.299 | +4.264 | +2.745 | +4.955 |
+| 8 | 5 % | +4.043 | +4.416 | +4.948 | +3.453 | +5.159 |
+| 9 | 2 % | +4.502 | +4.445 | +5.426 | +3.915 | +5.377 |
 
 ## Results
 
-Both figures hold at every corner. The error is at most 0.387 % (3.09 mV, full scale at ss_hot and ff_hot) against 1.0 %, and the INL at most 0.164 % at ff_hot against 0.25 %. The INL at ff_hot is 1.31 mV, over the plan's 1 mV line for the amplitude-dependent part (hinge-cells architecture, section "Budgets") and inside the 2 mV limit. The other four corners are at 0.80 mV or less.
+Both figures hold at every corner. The error is at most 0.485 % (3.88 mV, full scale at ff_hot) against 1.0 %, and the INL at most 0.094 % at ff_hot (0.75 mV) against 0.25 %. The INL is now under the plan's 1 mV line for the amplitude-dependent part (hinge-cells architecture, section "Budgets") at every corner, and 0.21 mV or less away from ff_hot. On the earlier netlist (sha256 ded073021af6, with the earlier X detector) the error was at most 0.387 % and the INL at most 0.164 % (1.31 mV at ff_hot), and the errors of the 2 % to 20 % pulses lay between -0.31 mV and +2.05 mV in no order of amplitude. Every pulse now reads high, by 0.59 mV to 3.88 mV, most on the large pulses and least on the 2 % pulse at every corner.
 
-No pulse is held at its peak by the write phase alone. When wr falls, `ch` stands 1.6 mV to 5.5 mV below the true peak, most at ff_hot and on the small pulses. The read phase then adds 2.1 mV to 6.4 mV in `out` over `ch`, most at ff_hot and at the two ends of the range, where one input pair conducts alone. Every held value is therefore the difference of two terms several times larger than the error itself, and the error depends on how well the read sink matches the bleed at each corner.
+No pulse is held at its peak by the write phase alone. When wr falls, `ch` stands 1.2 mV to 4.5 mV below the true peak, most at ff_hot and on the small pulses. The read phase then adds 2.1 mV to 6.4 mV in `out` over `ch`, most at ff_hot and at the two ends of the range, where one input pair conducts alone. Every held value is therefore the difference of two terms several times larger than the error itself, and the error depends on how well the read sink matches the bleed at each corner. The two read-phase terms are within 0.03 mV of those on the earlier netlist, so the whole change is in the write phase. Its shortfall is 0.3 mV to 0.8 mV smaller than before at full scale and up to 2.4 mV smaller at ff_hot (20 % pulse), and within 0.04 mV of the earlier figure on three small pulses (2 % at tt, 5 % at ff_cold, 10 % at ff_hot).
 
-The step of `ch` between wr falling and the read sample grows with the held value, from about zero on the 2 % pulse to +0.75 mV to +1.29 mV at full scale. It is over the plan's 1.0 mV line for the read-entry step at ff_cold (1.02 mV) and ff_hot (1.29 mV). Row 45 of the design review asks whether the pass rests on the step hiding part of the write-phase shortfall. On SG13G2 it does not: with the step taken out of each pulse, the largest error at each corner would be 0.87 mV to 2.12 mV in place of 1.60 mV to 3.09 mV, because the read correction already exceeds the shortfall on the large pulses. The step hides part of the shortfall only on pulses that would read low without it, by at most 0.39 mV (20 % at ff_hot).
+The step of `ch` between wr falling and the read sample grows with the held value, from about zero on the 2 % pulse to +0.75 mV to +1.29 mV at full scale. It is over the plan's 1.0 mV line for the read-entry step at ff_cold (1.02 mV) and ff_hot (1.29 mV). Row 45 of the design review asks whether the pass rests on the step hiding part of the write-phase shortfall. On SG13G2 it does not: with the step taken out of each pulse, the largest error at each corner would be 1.28 mV to 2.63 mV in place of 2.01 mV to 3.88 mV, because the read correction already exceeds the shortfall. No pulse would read low without the step, so the step hides no shortfall.
 
-The split does not separate the write loop's lag at the peak from the bleed's intended shift, because both are in the first part. The shortfall does not grow with the amplitude (at tt 2.6 mV at full scale against 3.3 mV at 2 %), so the lag proportional to the amplitude is not its main term.
+The split does not separate the write loop's lag at the peak from the bleed's intended shift, because both are in the first part. The shortfall does not grow with the amplitude (at tt 2.3 mV at full scale against 3.4 mV at 2 %), so the lag proportional to the amplitude is not its main term.

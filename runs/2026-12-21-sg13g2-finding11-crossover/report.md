@@ -4,8 +4,8 @@ Finding 11 of Design review (the first review's smaller points), with the rule a
 
 | item | value |
 |---|---|
-| commit | work tree at 83f1ef6 with the SG13G2 port, netlist sha256 ded073021af6 |
-| netlist | `cells.spice`, a copy of `build/sg13g2/spice/peakdet.spice` as built in that work tree |
+| commit | 7c4bdaa, netlist sha256 10ac33e45137 |
+| netlist | `cells.spice`, a copy of `build/sg13g2/spice/peakdet.spice` as built at that commit |
 | deck | `crossover.sp`: five instances of the copy with `ch` as a port, write phase, `ch` and `in` held at 0.2 V, 0.25 V, 0.6 V, 0.95 V and 1.0 V, and a current from -1 uA to 12 uA driven into each X through its flattened node name (DC sweep); device gm and drain currents read where the current into `ch` passes 7.09 uA |
 | simulator | ngspice-45, one thread, signoff's start-up settings with the kit's four OSDI models, gmin 1e-15, reltol 1e-4 |
 
@@ -13,7 +13,7 @@ Finding 11 of Design review (the first review's smaller points), with the rule a
 runs/run-peakdet.sh runs/2026-12-21-sg13g2-finding11-crossover crossover.sp ss_hot ff_hot tt ss_cold ff_cold
 ```
 
-Each corner was run as its own call of the script and took 19 s to 37 s of wall time. The gm of a pair is the sum over its two units on one side (the `ch` side, then the `nn` side); the two sides agree within 1.2 %, because `in` equals `ch`. The f_c of one pair takes that pair's `ch`-side gm alone, as the sizing rule does, and "both" takes the sum of the two pairs. M1 / Md is the ratio of the summed drain currents of M1's four units and Md's two (K = 2 as drawn). CH in the second column is the model's value at the corner, for reference.
+Each corner was run as its own call of the script and took 28 s to 89 s of wall time. At ff_hot the first point of the sweep converged only by ngspice's transient operating point, after gmin and source stepping had failed. Every figure is the same as on the earlier netlist (ded073021af6), because the X detector and the Miller plate, the two parts that changed, take no part in the write loop's operating point. The gm of a pair is the sum over its two units on one side (the `ch` side, then the `nn` side); the two sides agree within 1.2 %, because `in` equals `ch`. The f_c of one pair takes that pair's `ch`-side gm alone, as the sizing rule does, and "both" takes the sum of the two pairs. M1 / Md is the ratio of the summed drain currents of M1's four units and Md's two (K = 2 as drawn). CH in the second column is the model's value at the corner, for reference.
 
 | corner | CH (model) | level | largest current into `ch` | M1 / Md | gm NMOS, `ch` / `nn` side | gm PMOS, `ch` / `nn` side | f_c, NMOS pair | f_c, PMOS pair | f_c, both |
 |---|---|---|---|---|---|---|---|---|---|

@@ -4,8 +4,8 @@ Finding 12 of Design review of the plan: the write path must stop when the loop 
 
 | item | value |
 |---|---|
-| commit | work tree at 83f1ef6 with the SG13G2 port, netlist sha256 ded073021af6 |
-| netlist | `cells.spice`, a copy of `build/sg13g2/spice/peakdet.spice` of that work tree |
+| commit | 7c4bdaa, netlist sha256 10ac33e45137 |
+| netlist | `cells.spice`, a copy of `build/sg13g2/spice/peakdet.spice` of that commit |
 | small pulses, 2 us | `small_wr2us.sp`: the bench's first three 15 us cycles with pulses of 2 %, 5 % and 10 %, printing `ch` 10 ns before wr falls and at the read sample |
 | small pulses, 0.2 us | `small_wr200ns.sp`: the same with wr falling 0.2 us after each peak and rd rising 50 ns later |
 | nine pulses | `../2026-12-21-sg13g2-finding03-inl/peak_ch.sp` (2 us) and `../2026-12-21-sg13g2-finding12-wr-edge/peak_wr200ns.sp` (0.2 us), for the comparison of the two orders |
@@ -24,7 +24,7 @@ python3 runs/2026-12-21-sg13g2-finding12-wr-edge/compare.py --pairs 1:9,2:8,3:7 
   /tmp/hinge-runs/2026-12-21-sg13g2-finding12-small-pulses/small_wr2us/CORNER/run.log
 ```
 
-The small decks limit the step to 4 ns where the bench has 5 ns. With 5 ns, `small_wr2us.sp` stopped at tt at 26.48 us, on the rise of the 5 % pulse, with a time step too small ("trouble with node ibias"), while the other nine runs finished. Both small decks were then run at 4 ns at every corner, so that the two edges of wr are compared at the same settings.
+The small decks limit the step to 4 ns where the bench has 5 ns. With 5 ns on the earlier netlist (sha256 ded073021af6), `small_wr2us.sp` stopped at tt at 26.48 us, on the rise of the 5 % pulse, with a time step too small ("trouble with node ibias"), while the other nine runs finished. Both small decks were then run at 4 ns at every corner, so that the two edges of wr are compared at the same settings.
 
 ## The two edges of wr
 
@@ -32,25 +32,25 @@ Differences are the 0.2 us run less the 2 us run, of `out` at the read sample, i
 
 | cycle | amplitude | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| 1 | 2 % | -0.001 | +0.002 | -0.004 | -0.006 | -0.028 |
-| 2 | 5 % | +0.001 | +0.002 | -0.005 | -0.015 | -0.027 |
-| 3 | 10 % | -0.017 | +0.002 | -0.030 | -0.012 | -0.010 |
+| 1 | 2 % | -0.003 | +0.438 | +0.505 | -0.006 | -0.028 |
+| 2 | 5 % | -0.006 | +0.417 | +0.481 | -0.005 | -0.022 |
+| 3 | 10 % | -0.010 | +0.373 | +0.444 | -0.006 | -0.010 |
 
 `ch` 10 ns before wr falls, the same difference:
 
 | cycle | amplitude | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| 1 | 2 % | +0.040 | +0.052 | +0.039 | +0.027 | -0.011 |
-| 2 | 5 % | +0.087 | +0.084 | +0.079 | +0.065 | +0.065 |
-| 3 | 10 % | +0.143 | +0.126 | +0.124 | +0.140 | +0.180 |
+| 1 | 2 % | +0.040 | +0.472 | +0.540 | +0.031 | -0.009 |
+| 2 | 5 % | +0.072 | +0.478 | +0.564 | +0.077 | +0.073 |
+| 3 | 10 % | +0.132 | +0.491 | +0.590 | +0.147 | +0.182 |
 
 Error of each small pulse, out - true peak (mV), 2 us / 0.2 us:
 
 | cycle | amplitude | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| 1 | 2 % | +1.109 / +1.108 | -0.277 / -0.275 | +0.070 / +0.066 | +0.280 / +0.274 | +0.021 / -0.007 |
-| 2 | 5 % | +0.897 / +0.897 | -0.285 / -0.283 | +0.854 / +0.849 | +0.881 / +0.866 | +1.602 / +1.575 |
-| 3 | 10 % | +0.091 / +0.074 | +0.175 / +0.178 | -0.186 / -0.216 | -0.298 / -0.310 | +2.052 / +2.042 |
+| 1 | 2 % | +1.081 / +1.079 | +0.884 / +1.322 | +1.335 / +1.840 | +0.585 / +0.578 | +1.136 / +1.109 |
+| 2 | 5 % | +1.104 / +1.098 | +0.991 / +1.409 | +1.446 / +1.926 | +0.844 / +0.839 | +2.223 / +2.201 |
+| 3 | 10 % | +1.096 / +1.086 | +1.100 / +1.473 | +1.459 / +1.903 | +0.796 / +0.790 | +2.070 / +2.059 |
 
 ## Rising order against the bench's falling train
 
@@ -58,16 +58,16 @@ The same pulse in the rising order less in the nine-pulse train, in mV, with wr 
 
 | amplitude | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| 2 % | -0.001 / -0.001 | -0.007 / -0.009 | -0.015 / -0.021 | -0.032 / -0.024 | +0.062 / +0.062 |
-| 5 % | -0.001 / -0.001 | -0.000 / +0.001 | +0.003 / +0.001 | +0.001 / +0.001 | -0.030 / -0.039 |
-| 10 % | -0.054 / -0.014 | -0.001 / -0.001 | +0.063 / +0.032 | +0.016 / +0.009 | -0.002 / -0.003 |
+| 2 % | -0.001 / +0.001 | +0.001 / +0.001 | -0.004 / -0.005 | -0.005 / -0.007 | +0.238 / +0.238 |
+| 5 % | -0.003 / +0.000 | +0.006 / +0.001 | -0.001 / -0.002 | +0.000 / -0.000 | +0.009 / +0.007 |
+| 10 % | -0.004 / -0.004 | -0.003 / -0.001 | -0.005 / -0.001 | -0.000 / -0.004 | +0.004 / +0.006 |
 
 These differences also hold the change of step limit from 5 ns to 4 ns, which this run does not separate from the order.
 
 ## Results
 
-The two edges of wr agree within 0.030 mV on the small pulses at every corner (ss_hot, 10 %), and within 0.057 mV on the nine pulses (wr-edge run), so the limit holds everywhere on SG13G2. `ch` 10 ns before wr falls is -0.01 mV to +0.18 mV higher with the early edge on the small pulses, as on the nine, and the read undoes it.
+The finding fails on the small pulses at both ss corners, as on the nine pulses (wr-edge run). With the early edge the small pulses read +0.37 mV to +0.44 mV higher at ss_cold and +0.44 mV to +0.51 mV higher at ss_hot, against the 0.1 mV limit. At tt, ff_cold and ff_hot the two edges agree within 0.028 mV (ff_hot, 2 %). `ch` 10 ns before wr falls is -0.01 mV to +0.18 mV higher with the early edge at tt and ff, as on the nine pulses, and the read undoes it. At ss it is +0.47 mV to +0.59 mV higher on all three pulses and stays in the held value. On the earlier netlist (sha256 ded073021af6, with the earlier X detector) the two edges agreed within 0.030 mV on the small pulses at every corner.
 
-A small pulse reads within 0.063 mV of the same pulse in the falling train at every corner, so its value does not depend on a larger value written before it. Every small pulse reads within 2.1 mV of its peak, against 8 mV, the largest +2.05 mV for the 10 % pulse at ff_hot. The 2 % pulse as the first write after power-up reads -0.28 mV to +1.11 mV from its peak.
+A small pulse reads within 0.006 mV of the same pulse in the falling train at every corner but one. The 2 % pulse at ff_hot, as the first write after power-up, reads 0.238 mV higher than in the train with either edge, where the earlier netlist gave 0.062 mV. Its cause was not traced. Every small pulse reads within 2.3 mV of its peak, against 8 mV, the largest +2.22 mV for the 5 % pulse at ff_hot. The 2 % pulse as the first write after power-up reads +0.58 mV to +1.84 mV from its peak, the most at ss_hot with the early edge.
 
-The 10 % pulse at tt is the one outlier of the nine-pulse comparison (-0.057 mV). In the rising order it reads 0.054 mV lower than in the train with wr at 2 us, but only 0.014 mV lower with wr at 0.2 us, and its two edges differ by 0.017 mV. These point to the train's 2 us value of that pulse rather than to the wr edge. The cause was not traced, and a scatter of that size leaves about 0.04 mV of margin to the limit at that pulse.
+The scatter of the 10 % pulse at tt on the earlier netlist (0.054 mV between the two orders) is gone. That pulse now differs by 0.010 mV between the two edges and by 0.004 mV between the two orders.
