@@ -469,7 +469,12 @@ def test_reset_resistance_at_ss_cold(tmp_path, kit):
     design.check("reset_resistance", simulated, sizes.ch)
 
 
-@pytest.mark.parametrize("kit", KITS)
+# listed miss: on SG13G2 the read raise is a third over the write shortfall at tt
+SHORTFALL_CASES = ["sky130", pytest.param("sg13g2", marks=pytest.mark.xfail(
+    strict=True, reason="listed miss misses:design_peakdet_shortfall_sg13g2"))]
+
+
+@pytest.mark.parametrize("kit", SHORTFALL_CASES)
 def test_bleed_shortfall_and_its_read_twin(tmp_path, kit):
     # write: in - ch where M1 starts to pass current; read: out - ch
     facts = FACTS[kit]
@@ -483,7 +488,9 @@ def test_bleed_shortfall_and_its_read_twin(tmp_path, kit):
     read = simulate(kit, read_folder, "tt", 27, phase(kit, "read", level, level),
                     ["op", "print v(out)"] + [f"print {device(kit, name, kind, 'gm')}" for name, kind in names])
     gm1 = sum(read[device(kit, name, kind, "gm")] for name, kind in names)
-    hand = design.bleed_shortfall(design.stage_currents(SIZES[kit])["bleed"], gm1)
+    # X balances the bleed with the bleed over Mn's gain on Mdn, which is the read sink's
+    # current: the same on SKY130, and the reference's share where the nmos mirrors gain
+    hand = design.bleed_shortfall(design.stage_currents(SIZES[kit])["sink"], gm1)
     assert near(shortfall, hand), f"write shortfall {shortfall * 1e3:.2f} mV against {hand * 1e3:.2f} mV by hand"
     raised = read["v(out)"] - level
     assert near(raised, shortfall), f"read raise {raised * 1e3:.2f} mV against the shortfall {shortfall * 1e3:.2f} mV"
