@@ -18,7 +18,7 @@ python3 runs/2026-12-21-sg13g2-finding03-inl/errors.py /tmp/hinge-runs/2026-12-2
 python3 benches/peakdet/figures.py /tmp/hinge-runs/2026-12-21-sg13g2-finding03-inl/peak_ch/CORNER/run.log --vin-lo 0.2 --vin-hi 1.0
 ```
 
-Each corner ran as its own call of the script. The copy gave the same `out_k`, error_pct and inl_pct as signoff's `peak` runs of the same netlist (/tmp/sg/r11/spec/peak) to all printed digits at all five corners.
+Each corner ran as its own call of the script. The copy gave the same `out_k`, error_pct and inl_pct as signoff's `peak` runs of the same netlist (runs/2026-12-21-peakdet-sg13g2-schematic) to all printed digits at all five corners.
 
 ## Figures
 

@@ -18,7 +18,7 @@ runs/run-peakdet.sh runs/2026-12-21-sg13g2-finding10-supply-margin loop.sp tt ss
 runs/run-peakdet.sh runs/2026-12-21-sg13g2-finding10-supply-margin step.sp tt ss_cold ss_hot ff_cold ff_hot
 ```
 
-Each corner ran as its own call of the script. The full-scale copy of `supply.sp` gave the `hold` bench's idd_ua of signoff's run of the same netlist (/tmp/sg/r11/spec/hold) within 0.0005 uA at every corner. The loop is broken on the feedback side of the switch, so nn's gate capacitance is driven by the source and not by the loop, and the margins below leave that load out.
+Each corner ran as its own call of the script. The full-scale copy of `supply.sp` gave the `hold` bench's idd_ua of signoff's run of the same netlist (runs/2026-12-21-peakdet-sg13g2-schematic) within 0.0005 uA at every corner. The loop is broken on the feedback side of the switch, so nn's gate capacitance is driven by the source and not by the loop, and the margins below leave that load out.
 
 ## Supply current in read
 
