@@ -21,7 +21,7 @@ $(VENV)/installed: pyproject.toml
 test: all
 	$(PYTHON) -m pytest -q
 
-# two configurations at a time, the longest first, and every one runs even when another fails
+# two configurations at a time, the peak detectors first, and every one runs even when another fails
 LONGEST_FIRST = peakdet_sky130 peakdet_sg13g2
 
 signoff: all

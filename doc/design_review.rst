@@ -945,7 +945,7 @@ whose figures are from ``signoff sim`` at five corners).
      - The SG13G2 choice takes a margin of 4.5: 1.69 pF (33.585 um square).
        The rule with the simulated gms still asks more, a listed miss
        (``misses:design_peakdet_miller_sg13g2``).
-     - runs/2026-12-21-sg13g2-finding10-supply-margin: at least 62.7 degrees
+     - runs/2026-12-21-sg13g2-finding10-supply-margin: at least 62.8 degrees
        at every corner.
    * - 59
      - The read sink, an NMOS stack on the reference's gate, passes 250 nA
@@ -1078,7 +1078,7 @@ netlists showed.
      - The read buffer's phase margin was 32.7 degrees at ff -40 C, 0.6 V.
      - Breaks the plan's 60 degrees.
      - Row 58.
-     - runs/2026-12-21-sg13g2-finding10-supply-margin: at least 62.7 degrees.
+     - runs/2026-12-21-sg13g2-finding10-supply-margin: at least 62.8 degrees.
    * - 63
      - The write-loop crossover at ss 85 C is 8.2 MHz from the simulated
        K gm1 with CH high, against the plan's 12 MHz; by the plan's lag

@@ -536,10 +536,10 @@ in runs/2026-12-21-sg13g2-facts, and the choices that the code leaves to each
 kit from ``CHOICES``: K = 2, input units 4 um x 0.25 um (two 2 um fingers, so
 2 um2 of gate a side on CH), M1 and Md 0.5 um long, a 2 um x 0.5 um output
 device, S1A's NMOS half 0.5 um long, and a Miller margin of 4.5, which keeps
-the read buffer's phase margin at 62.7 degrees or more where 2.2 left 41.9
+the read buffer's phase margin at 62.8 degrees or more where 2.2 left 41.9
 degrees at ff -40 C (runs/2026-12-21-sg13g2-finding10-supply-margin). With
-K = 1, as on SKY130, the tails
-that meet 6 MHz would have drawn 56 uA to 67 uA; the 16-square output device
+K = 1, as on SKY130, the tails that meet 6 MHz would have drawn 56 uA to
+67 uA; the 16-square output device
 of SKY130 wanted 0.21 V on its gate at ff 85 C, where the folded cascode's
 output cascode is in triode, and the read buffer's offset reached -18.6 mV.
 On SG13G2 an NMOS mirror with L = 2 um passes 1.29 to 1.37 times its

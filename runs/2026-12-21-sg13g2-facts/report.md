@@ -70,7 +70,7 @@ The provisional column holds the value that the kit module carried before this r
 
 ## Not measured
 
-Every figure of the brief was measured. The figures of `SIZING` that the brief does not list (mim_density, mim_density_low, leak_on_ch and m1_gate_overlap) were not taken. The block figures hold for the netlist identified above, which was built from a work tree whose SG13G2 port is in progress.
+Every figure listed above was measured. The other entries of `SIZING` were not taken here: mim_density and mim_density_low are the kit's `cap_cmim` density of 1.5 fF/um2 and its high corner, 1.1 times that, as cornerCAP.lib gives them; leak_on_ch is the plan's 100 pA line; and entry_coupling (then named m1_gate_overlap) comes from the `hold` bench, as the next section says. The block figures hold for the netlist identified above, which was built from a work tree whose SG13G2 port is in progress.
 
 ## What the kit module takes
 
