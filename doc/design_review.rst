@@ -1217,3 +1217,10 @@ inferred from the plan's figures. Its cases follow.
      - ``fast`` cut to five pulses; KLU tried and dropped. CI ran c7bbe38
        in 2586 s; this machine's two cores take 4873 s (README).
      - ``.ci/run`` on a clean clone.
+   * - 80
+     - The documents did not say that figures hold at nominal supply only,
+       that the extracted read buffer has far less phase margin, and that one
+       crossing misses INL.
+     - Misleads users.
+     - Stated where each figure stands.
+     - No run record.

@@ -26,7 +26,10 @@ Ports
      - Description
    * - vdd, vss
      - supply
-     - 1.8 V on SKY130, 1.2 V on SG13G2
+     - 1.8 V on SKY130, 1.2 V on SG13G2. Every figure in this document is
+       measured at that supply. At 5 % below 1.8 V and ss -40 C the read
+       buffer of the extracted SKY130 block rings on ``out``, and the peak
+       error and INL miss their limits. No run record holds that case yet.
    * - in
      - analog input
      - shaped pulse with its baseline at the bottom of the range (0.3 V to
@@ -601,6 +604,13 @@ run the length of the 335 um and 170 um mirror rows; K = 1 keeps the
 crossover low enough for the turn-off to settle with them (design review,
 rows 42 to 44). ``out`` carries 99 fF beside the bench's 1 pF load. The
 supply current does not move.
+
+The read buffer's phase margin is much lower after extraction than on the
+schematic, where it was 66.6 degrees or more at b9254d9, before the write
+loop's mend (runs/2026-12-20-finding10-supply-margin). A small step on a
+held CH overshoots at tt. At fs -40 C, a corner that the specification does
+not name, the read buffer oscillates. No run record holds the extracted
+margin or these two cases yet.
 
 SG13G2
 ------
