@@ -26,9 +26,9 @@ Ports
      - Description
    * - vdd, vss
      - supply
-     - 1.8 V on SKY130, 1.2 V on SG13G2. Every figure in this document is
-       measured at that supply. At 5 % below 1.8 V and ss -40 C the read
-       buffer of the extracted SKY130 block rings on ``out``, and the peak
+     - 1.8 V on SKY130, 1.2 V on SG13G2. Every simulated figure in this
+       document is taken at that supply. At 5 % below 1.8 V and ss -40 C the
+       read buffer of the extracted SKY130 block rings on ``out``, and the peak
        error and INL miss their limits. No run record holds that case yet.
    * - in
      - analog input
@@ -607,10 +607,12 @@ supply current does not move.
 
 The read buffer's phase margin is much lower after extraction than on the
 schematic, where it was 66.6 degrees or more at b9254d9, before the write
-loop's mend (runs/2026-12-20-finding10-supply-margin). A small step on a
-held CH overshoots at tt. At fs -40 C, a corner that the specification does
-not name, the read buffer oscillates. No run record holds the extracted
-margin or these two cases yet.
+loop's mend (runs/2026-12-20-finding10-supply-margin). By reasoning, the
+mend's wider signal gates lower the schematic's margin too (design review, row
+78), and it has not been measured since. A small step on a held CH overshoots
+at tt. At fs -40 C, a corner that the specification does not name, the read
+buffer oscillates. No run record holds the extracted margin or these two cases
+yet.
 
 SG13G2
 ------
