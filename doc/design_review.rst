@@ -1224,3 +1224,9 @@ inferred from the plan's figures. Its cases follow.
      - Misleads users.
      - Stated where each figure stands.
      - No run record.
+   * - 81
+     - ``mc`` ran a 4 us cycle of its own, and its 2.5 % sigma read low; on
+       the documented cycle it misses at four corners.
+     - Hides a miss.
+     - ``mc`` on the documented cycle; rows binding, misses pending.
+     - ``mc``; runs/2026-12-22-peakdet-sky130-mismatch-cycle.

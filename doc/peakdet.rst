@@ -548,7 +548,8 @@ on SKY130, reads the held values from 0.7 mV lower (2 % at ff 85 C) to 0.8 mV
 higher (full scale at ss -40 C), and the INL 0.063 % to 0.230 %. The Monte
 Carlo sigma of the peak error over 40 samples at tt and 20 at the other
 corners, with its ratio to the op-amp's own offset sigma from the same runs,
-at the three pulses of the ``mc`` bench:
+at the three pulses of the ``mc`` bench on the documented cycle
+(runs/2026-12-22-peakdet-sky130-mismatch-cycle):
 
 .. list-table::
    :header-rows: 1
@@ -559,24 +560,24 @@ at the three pulses of the ``mc`` bench:
      - 2.5 %
    * - tt 27 C
      - 0.69 (0.150)
-     - 2.12 (0.319)
-     - 1.34 (0.229)
+     - 2.13 (0.321)
+     - 1.66 (0.284)
    * - ss -40 C
-     - 0.83 (0.125)
-     - 3.30 (0.440)
-     - 1.15 (0.169)
+     - 0.85 (0.128)
+     - 3.35 (0.447)
+     - 1.59 (0.233)
    * - ss 85 C
      - 0.47 (0.093)
-     - 1.59 (0.212)
-     - 0.89 (0.126)
+     - 1.60 (0.213)
+     - 1.23 (0.175)
    * - ff -40 C
-     - 0.63 (0.107)
-     - 2.46 (0.327)
-     - 1.32 (0.204)
+     - 0.62 (0.106)
+     - 2.47 (0.330)
+     - 1.58 (0.243)
    * - ff 85 C
      - 0.46 (0.091)
-     - 1.28 (0.170)
-     - 1.92 (0.287)
+     - 1.28 (0.171)
+     - 2.19 (0.327)
    * - limit
      - 1.5 (0.25)
      - 1.5 (0.25)
@@ -771,7 +772,7 @@ CR-RC^4 files that ``python -m hinge_cells.pulses`` writes into
      - one full-scale pulse held for 20 us
      - ``droop_mv``, ``idd_ua``, ``droop_rate_mv_s``
    * - ``mc``
-     - a half-scale, a full-scale and a 2.5 % pulse a sample, one 4 us
+     - a half-scale, a full-scale and a 2.5 % pulse a sample, one 15 us
        cycle each
      - ``peak_error_mv``, ``offset_mv`` (half scale), ``full_error_mv``,
        ``full_offset_mv``, ``small_error_mv``, ``small_offset_mv``
