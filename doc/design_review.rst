@@ -1230,3 +1230,10 @@ inferred from the plan's figures. Its cases follow.
      - Hides a miss.
      - ``mc`` on the documented cycle; rows binding, misses pending.
      - ``mc``; runs/2026-12-22-peakdet-sky130-mismatch-cycle.
+   * - 82
+     - The documents called the unmet mismatch rows stretch rows, tied the
+       2.5 % miss and the small pulses' steps to ff 85 C, and left out INL
+       between amplitudes.
+     - Misleads users.
+     - Stated where each stands.
+     - No run record.

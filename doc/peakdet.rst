@@ -501,7 +501,8 @@ The figures below are signoff's, on the C extraction of the block as drawn
 since ddea33d, with the ``peak`` bench at xmu = 0.3, beside the same benches
 run on the schematic netlist outside signoff
 (runs/2026-12-21-peakdet-sky130-write-loop, section Integration). Every
-binding row but the droop is met, and the droop stands in ``signoff/pending``.
+binding row is met but the droop and the mismatch row at full scale and for a
+2.5 % pulse, which stand unmet in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -542,13 +543,14 @@ binding row but the droop is met, and the droop stands in ``signoff/pending``.
      - 2
      - 60
 
-The INL is taken over the ``peak`` bench's twelve amplitudes. On the same
-netlist the undamped trapezoidal rule, which ran through at the five corners
-on SKY130, reads the held values from 0.7 mV lower (2 % at ff 85 C) to 0.8 mV
-higher (full scale at ss -40 C), and the INL 0.063 % to 0.230 %. The Monte
-Carlo sigma of the peak error over 40 samples at tt and 20 at the other
-corners, with its ratio to the op-amp's own offset sigma from the same runs,
-at the three pulses of the ``mc`` bench on the documented cycle
+The INL is taken over the ``peak`` bench's twelve amplitudes; small pulses
+between those amplitudes can read a larger INL. On the same netlist the
+undamped trapezoidal rule, which ran through at the five corners on SKY130,
+reads the held values from 0.7 mV lower (2 % at ff 85 C) to 0.8 mV higher
+(full scale at ss -40 C), and the INL 0.063 % to 0.230 %. The Monte Carlo
+sigma of the peak error over 40 samples at tt and 20 at the other corners,
+with its ratio to the op-amp's own offset sigma from the same runs, at the
+three pulses of the ``mc`` bench on the documented cycle
 (runs/2026-12-22-peakdet-sky130-mismatch-cycle):
 
 .. list-table::
@@ -583,16 +585,16 @@ at the three pulses of the ``mc`` bench on the documented cycle
      - 1.5 (0.25)
      - 1.5 (0.25)
 
-The mismatch row is not met at full scale at four corners, nor for a 2.5 %
-pulse at ff 85 C. At full scale the first stage slews on the pulse's
-steepest part: the nmos pair's 6 uA tail gives M1 3 uA to 4.5 uA where CH
-needs about 5 uA at ss -40 C, and CH catches the peak late by an amount that
-changes from sample to sample. Near turn-off the write loop's pole on md
-(30 fF of wiring beside the gates of Md and M1) falls with M1's current, so
-the held value of a small pulse still steps by a few mV between neighbouring
-amplitudes at ff 85 C. These rows stand in ``signoff/peakdet_sky130.toml``
-as stretch rows. The area is 19261 um2 against 20000 um2. The 50 ns stretch
-row reads 39 % to 54 %, and the droop rate at 27 C 18970 mV/s.
+The mismatch row is not met at full scale at tt, ss -40 C, ss 85 C and
+ff -40 C, nor for a 2.5 % pulse at tt, ss -40 C, ff -40 C and ff 85 C. At full
+scale the first stage slews on the pulse's steepest part: the nmos pair's
+6 uA tail gives M1 3 uA to 4.5 uA where CH needs about 5 uA at ss -40 C, and
+CH catches the peak late by an amount that changes from sample to sample.
+Near turn-off the write loop's pole on md (30 fF of wiring beside the gates
+of Md and M1) falls with M1's current, so the held value of a small pulse
+still steps by a few mV between neighbouring amplitudes. These rows stand
+unmet in ``signoff/pending``. The area is 19261 um2 against 20000 um2. The
+50 ns stretch row reads 39 % to 54 %, and the droop rate at 27 C 18970 mV/s.
 
 The extracted parasitics move the droop, the peak error and the INL. ch
 carries 72 fF of wiring, 55 fF of it to vss, which only adds to CH; its

@@ -44,7 +44,7 @@ The signed-off test cells are `nmos_ring` and `pmos_ring` (w 2 um, l 0.5 um, 2 f
 
 ## Blocks
 
-The peak detector (`hinge_cells.blocks.peakdet`, sized by `hinge_cells.design.peakdet`) is described in `doc/peakdet.rst`. `make` writes its SKY130 netlist `build/sky130/spice/peakdet.spice` and draws its layout `build/sky130/gds/peakdet.gds` with its match file from the same description: `hinge_cells.floorplan` places the rows in tiers, and the grid router `hinge_cells.route.maze` joins them on met2 and met3. `signoff/peakdet_sky130.toml` signs it off on Magic's capacitance extraction, with the benches in `benches/peakdet/` and the shaper pulses that `python -m hinge_cells.pulses` writes into `tests/cases/pulses/`. The block passes DRC, LVS and the layout check and meets every binding row after extraction but the droop, so that configuration ends in SIGNOFF OPEN with that row in `signoff/pending`; the mismatch row at full scale, and for a 2.5 % pulse at ff 85 C, is printed as a stretch row and not met (`doc/peakdet.rst`). `python doc/picture.py GDS PNG --kit KIT` draws a layout's picture. `make` also writes the SG13G2 netlist `build/sg13g2/spice/peakdet.spice` from the same description with the sizes that `hinge_cells.design.peakdet` takes from the SG13G2 kit module; `signoff/peakdet_sg13g2.toml` holds it to every row on the schematic, and ends in SIGNOFF OPEN with the rows that wait for its layout in `signoff/pending`.
+The peak detector (`hinge_cells.blocks.peakdet`, sized by `hinge_cells.design.peakdet`) is described in `doc/peakdet.rst`. `make` writes its SKY130 netlist `build/sky130/spice/peakdet.spice` and draws its layout `build/sky130/gds/peakdet.gds` with its match file from the same description: `hinge_cells.floorplan` places the rows in tiers, and the grid router `hinge_cells.route.maze` joins them on met2 and met3. `signoff/peakdet_sky130.toml` signs it off on Magic's capacitance extraction, with the benches in `benches/peakdet/` and the shaper pulses that `python -m hinge_cells.pulses` writes into `tests/cases/pulses/`. The block passes DRC, LVS and the layout check and meets every binding row after extraction but the droop and the mismatch row at full scale and for a 2.5 % pulse, so that configuration ends in SIGNOFF OPEN with those rows unmet in `signoff/pending` (`doc/peakdet.rst`). `python doc/picture.py GDS PNG --kit KIT` draws a layout's picture. `make` also writes the SG13G2 netlist `build/sg13g2/spice/peakdet.spice` from the same description with the sizes that `hinge_cells.design.peakdet` takes from the SG13G2 kit module; `signoff/peakdet_sg13g2.toml` holds it to every row on the schematic, and ends in SIGNOFF OPEN with the rows that wait for its layout in `signoff/pending`.
 
 ## Layout of the repository
 
