@@ -10,4 +10,4 @@ The first of three attempts at the mismatch rows of the extracted SKY130 peak de
 | INL, worst | 0.288 % at ss_cold |
 | droop, worst | 7.62 mV |
 | bench | `mc` of aff95a8: a 4 us cycle, the pulse 0.5 us after wr rises |
-| outcome | the half-scale row met; full scale and 2.5 % not |
+| outcome | the half-scale row met at the four extreme corners; full scale and 2.5 % not |

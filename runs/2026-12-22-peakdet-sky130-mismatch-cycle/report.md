@@ -51,6 +51,16 @@ Beyond 3 us the wait moves the figures only at 85 C, where 7 us more of wait lea
 
 One `mc` run at tt, seed 1, `ngspice -b` on one core while other runs loaded the machine: 14.7 s on the 4 us cycle, 23.9 s with a 3 us wait, 27.9 s on the documented cycle, of which about 9 s loads the models. signoff's `spec` group of peakdet_sky130 took 1132 s on 8 cores beside the SG13G2 run.
 
+Analysis time alone, from ngspice's `rusage` added to a copy of signoff's run deck of seed 1 at tt, each on its own core with the machine partly loaded:
+
+| deck | 4 us cycle (s) | 3 us wait (s) | documented (s) |
+|---|---|---|---|
+| SKY130 `mc`, extracted | 12.3 | 17.0 | 25.4 |
+| SKY130 `read_buffer` fault, `mc` | 51.4 | 44.1 | 52.5 |
+| SG13G2 `mc`, schematic | 11.1 | | 22.1 |
+
+`.ci/run` on a clean clone of fa5cc1a, with `taskset -c 0,1`, exited 0 in 9314 s (270 CPU minutes). For its first 58 minutes a second clean-clone run shared the machine. peakdet_sky130 took 6230 s for `spec` and 2912 s for its faults, whose `read_buffer` runs of `mc` went one at a time at about 73 s each. peakdet_sg13g2 took 2507 s and 3015 s. At 91edbf2 the same groups took 3280 s, 1395 s, 1468 s and 1382 s (runs/2026-12-21-fresh-clone).
+
 ## SG13G2
 
 The SG13G2 configuration runs the same deck on its schematic. Its half-scale row on the documented cycle: 0.163 mV at tt over 40 samples, the op-amp's offset 2.728 mV, a ratio of 0.060, as on the 4 us cycle (0.16 mV, 0.060).
