@@ -1237,3 +1237,9 @@ inferred from the plan's figures. Its cases follow.
      - Misleads users.
      - Stated where each stands.
      - No run record.
+   * - 83
+     - The write loop's mend was judged on the 4 us cycle, and raised the
+       2.5 % sigma at tt and ff 85 C past its limits.
+     - Misses spec.
+     - Mend not found in three attempts; rows pending.
+     - ``mc``; runs/2026-12-22-peakdet-sky130-small-pulse.

@@ -159,10 +159,13 @@ stage delivers it again at the same common mode and ``out`` rises above CH by
 the same amount. The two cancel to the mismatch of the bleed, the read sink
 and the Mdn:Mn mirror. The bleed keeps Mdn and Mn conducting near the end of
 the write, so their poles do not fall with the current. Md's own pole on md
-still falls with M1's current, and with 250 nA the md node moved too slowly
-near turn-off: the held values of neighbouring small pulses differed by up to
-4 mV. The plan draws no
-standing current from the write path. This design draws one on purpose and
+still falls with M1's current. Near the peak of a small pulse M1 carries
+about 100 nA or less, the pole lies under the loop's crossover, and on SKY130
+the loop charges CH in bursts of 10 mV to 20 mV while md swings between about
+1.1 V and 1.7 V. The held value depends on where the last burst ends, so it
+steps by a few mV from one small amplitude to the next and from one mismatch
+sample to the next (runs/2026-12-22-peakdet-sky130-small-pulse). The plan
+draws no standing current from the write path. This design draws one on purpose and
 cancels it, and the design review records the change.
 
 Reset leaves CH 50 mV below the baseline, and a loop released at full
@@ -590,9 +593,11 @@ ff -40 C, nor for a 2.5 % pulse at tt, ss -40 C, ff -40 C and ff 85 C. At full
 scale the first stage slews on the pulse's steepest part: the nmos pair's
 6 uA tail gives M1 3 uA to 4.5 uA where CH needs about 5 uA at ss -40 C, and
 CH catches the peak late by an amount that changes from sample to sample.
-Near turn-off the write loop's pole on md (30 fF of wiring beside the gates
-of Md and M1) falls with M1's current, so the held value of a small pulse
-still steps by a few mV between neighbouring amplitudes. These rows stand
+For a 2.5 % pulse the write loop charges CH in bursts near the peak (Write
+path), which add about 1.0 mV at tt and 2.0 mV at ff 85 C in quadrature to
+the static part (1.29 mV and 0.90 mV with the pulse eight times slower), at tt
+mostly the mismatch of the bleed, its read sink and their references
+(runs/2026-12-22-peakdet-sky130-small-pulse). These rows stand
 unmet in ``signoff/pending``. The area is 19261 um2 against 20000 um2. The
 50 ns stretch row reads 39 % to 54 %, and the droop rate at 27 C 18970 mV/s.
 

@@ -116,9 +116,9 @@ CHOICES = {
     # minimum nfet and pfet are both near threshold at ss -40 C, so they are five times as wide.
     # S1 sits in the source of Md and M1, where it always has the full supply on its gate: a
     # series switch on M1's drain held that node up to 0.3 V above CH there and emptied it into
-    # CH after the peak. The bleed and its read sink are one bias unit each (500 nA): with half
-    # that the md node, which the bleed alone drives near turn-off, moved too slowly for a 2.5 %
-    # pulse, whose held value then stepped by up to 3 mV from one amplitude to the next
+    # CH after the peak. The bleed and its read sink are one bias unit each (500 nA), twice the
+    # current that raises md near turn-off with two in series; a 2.5 % pulse's held value still
+    # steps by a few mV, because md's pole lies under the write loop's crossover near a small peak
     "sky130": Choice(k=1, creep=0.5e-3, units={
         "signal_n": Unit(1.05, 0.15, 2), "signal_p": Unit(1.05, 0.15, 4)}, source_switch=True, bleed_stack=1),
     # K = 2 keeps the tails within the supply row at 1.2 V; wider input units with
