@@ -163,8 +163,9 @@ still falls with M1's current. Near the peak of a small pulse M1 carries
 about 100 nA or less, the pole lies under the loop's crossover, and on SKY130
 the loop charges CH in bursts of 10 mV to 20 mV while md swings between about
 1.1 V and 1.7 V. The held value depends on where the last burst ends, so it
-steps by a few mV from one small amplitude to the next and from one mismatch
-sample to the next (runs/2026-12-22-peakdet-sky130-small-pulse). The plan
+steps by a few mV from one small amplitude to the next
+(runs/2026-12-21-peakdet-sky130-write-loop) and from one mismatch sample to the
+next (runs/2026-12-22-peakdet-sky130-small-pulse). The plan
 draws no standing current from the write path. This design draws one on purpose and
 cancels it, and the design review records the change.
 

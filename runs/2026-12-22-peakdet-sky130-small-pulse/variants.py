@@ -70,12 +70,15 @@ VARIANTS["shared_sink"] = shared_sink
 
 def without(lines, net, others):
     """The netlist less the wiring capacitors between net and each of others (all of them when empty)."""
-    out = []
+    out, found = [], set()
     for line in lines:
         nodes = line.split()[1:3] if line.startswith("C") else []
         if net in nodes and (not others or set(nodes) & set(others)):
+            found |= set(nodes) - {net}
             continue
         out.append(line)
+    if not found or set(others) - found:
+        sys.exit(f"no capacitor between {net} and {' '.join(sorted(set(others) - found)) or 'any net'}")
     return out
 
 

@@ -9,6 +9,7 @@ The write loop's mend (runs/2026-12-21-peakdet-sky130-write-loop) was judged on 
 | bench | `benches/peakdet/mc.sp` of 64ce9f4, the documented cycle, run by `probe.py --kind mc` with signoff's corner headers and seeds (1 to 40 at tt, 1 to 20 elsewhere) |
 | one pulse | `probe.py --kind small`: the third cycle of `mc` alone, reset, 10 us armed wait, the 2.5 % pulse, read at 14.9 us; `--scale 8` stretches the pulse to 4 us peaking (pulse 2.05 us after reset) |
 | attempts | netlists that `variants.py` writes from the extracted netlist, and layouts of the description with the rows moved (below) |
+| why not `signoff sim` | it runs the project's own extraction only; the attempts need edited netlists and the pulse alone |
 | check | `probe.py` reads signoff's figures to the last digit: after, 1.660 mV at tt and 2.189 mV at ff_hot for the 2.5 % pulse alone, signoff's `mc` 1.66 and 2.19 mV (runs/2026-12-22-peakdet-sky130-mismatch-cycle) |
 
 ## Before and after
@@ -41,7 +42,7 @@ The 2.5 % pulse alone at tt, seed 22 (after), from its waveforms:
 | 11.70 | 325.79 | -10.92 | 1.702 |
 | 13.50 | 300.00 | +14.77 | 1.800 |
 
-In the armed wait md rests at 1.71 V, where M1 is off. The pulse must first pull md down through about 0.5 V before M1 conducts; meanwhile CH falls 13 mV further behind, and then gains 15 mV in 50 ns. At ff_hot, seed 13, CH gains 21 mV between 11.25 us and 11.40 us and 10 mV between 11.50 us and 11.65 us, and stands still between, while md swings between 1.28 V and 1.73 V. Near a small peak M1 carries about 100 nA or less, md's pole (about 30 fF of wiring and the gates of Md and M1) lies under the loop's crossover, and the loop runs in bursts. The held value depends on where the last burst ends.
+In the armed wait md rests at 1.71 V, where M1 is off. The pulse must first pull md down through about 0.5 V before M1 conducts; meanwhile CH falls 13 mV further behind, and then gains 15 mV in 50 ns. At ff_hot, seed 13, CH gains 21 mV between 11.25 us and 11.40 us and 10 mV between 11.50 us and 11.65 us, and stands still between, while md swings between 1.28 V and 1.73 V. By hand: M1 carries at most CH times the pulse's largest slope, 1 pF x 3.69 V/us x 30 mV = 111 nA, and less near the peak. At 100 nA Md's gm is about 2.8 uS (n = 1.4); with md's 30 fF of wiring and about 25 fF of gate (Md and M1, 1 um2 each, an estimate) its pole is about 8 MHz, against the loop's 7.5 MHz crossover at 27 C with the weaker pair alone and CH at its high corner (Peak detector, section Sizing), and it falls further as the current falls. So by reasoning the loop runs in bursts; the waveforms show the bursts, not the pole. The held value depends on where the last burst ends.
 
 Parts of the error of the 2.5 % pulse alone, as the mean and sigma of each over the samples (mV): write, CH at the end of write less the peak, plus CH's gap under `in` at the end of the armed wait; entry, CH's step at read entry; read, the read offset less the same gap. The three add up to the error.
 
@@ -105,7 +106,7 @@ Each changes md's node or the current that moves it, and the bursts land elsewhe
 
 ## Unmet
 
-The 2.5 % row at tt (1.66 mV, 0.284), ss_cold (1.59 mV), ff_cold (1.58 mV) and ff_hot (2.19 mV, 0.327) stands in `signoff/pending`. The static part is under the limit at tt (1.289 mV, 0.221) and a lead removes the bursts, so the row is not shown out of reach; the lead's cost at full scale is what stopped it here. The rows carry no `out_of_reach`.
+The 2.5 % row at tt (1.66 mV, 0.284), ss_cold (1.59 mV), ff_cold (1.58 mV) and ff_hot (2.19 mV, 0.327) stands in `signoff/pending`. With the pulse stretched, the static part is under the limit at tt (1.289 mV, 0.221), and a lead of 5 kOhm to 30 kOhm removes the bursts on the 2.5 % pulse; so the record does not show the row out of reach. Attempt 1 missed at ff_hot and attempt 3 at tt; the lead was stopped by its cost at full scale. The rows carry no `out_of_reach`.
 
 ## Not run
 
